@@ -1,0 +1,23 @@
+halver quiescent
+* No load: the converter idles on its own consumption, so the window spans at least two whole cycles.
+.include spice/core.spice
+.include spice/halver.spice
+
+Vvin vin 0 pwl(0 0 2u {vdd})
+Vref vrefsrc 0 1.3
+Rref vrefsrc vref 100k
+Vclk clksrc 0 pulse(0 1.3 1u 5n 5n 495n 1u)
+Rclk clksrc clk 1k
+Cout vout 0 1n
+
+Xdut vin vout vref clk 0 halver
+
+.ic v(vout)=1.3
+
+.control
+set num_threads=1
+option method=gear
+tran 1n 500u 0 5n uic
+write quiescent.raw v(vin) i(vvin) v(vout) v(xdut.ph) v(xdut.low)
+.endc
+.end

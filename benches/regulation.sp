@@ -1,0 +1,37 @@
+halver regulation
+* Starts near steady state and measures mean, ripple and efficiency over whole cycles.
+.include spice/core.spice
+.include spice/halver.spice
+
+.param iload=5u
+.csparam iload={iload}
+
+* supply, reference and clock through their source impedances
+Vvin vin 0 pwl(0 0 2u {vdd})
+Vref vrefsrc 0 1.3
+Rref vrefsrc vref 100k
+Vclk clksrc 0 pulse(0 1.3 1u 5n 5n 495n 1u)
+Rclk clksrc clk 1k
+
+* external output capacitor
+Cout vout 0 1n
+* load sink that saturates above 0.1 V, as a transistor sink does
+Bload vout 0 i={iload}*min(1,max(0,v(vout)/0.1))
+
+Xdut vin vout vref clk 0 halver
+
+.ic v(vout)=1.3
+
+.control
+set num_threads=1
+option method=gear
+
+* run long enough for two whole cycles at light load
+let tstop = 120u
+if iload < 2e-6
+  let tstop = 220u
+end
+tran 1n $&tstop 0 5n uic
+write regulation.raw v(vin) i(vvin) v(vout) v(xdut.ph) v(xdut.low)
+.endc
+.end

@@ -1,0 +1,25 @@
+halver startup
+* VIN ramps from 0 in 50 us with the full load on VOUT.
+.include spice/core.spice
+.include spice/halver.spice
+
+.param iload=10u
+
+Vvin vin 0 pwl(0 0 50u {vdd})
+Vref vrefsrc 0 1.3
+Rref vrefsrc vref 100k
+Vclk clksrc 0 pulse(0 1.3 1u 5n 5n 495n 1u)
+Rclk clksrc clk 1k
+Cout vout 0 1n
+* load sink that saturates above 0.1 V, as a transistor sink does
+Bload vout 0 i={iload}*min(1,max(0,v(vout)/0.1))
+
+Xdut vin vout vref clk 0 halver
+
+.control
+set num_threads=1
+option method=gear
+tran 1n 300u 0 5n uic
+write startup.raw v(vin) v(vout) v(xdut.ready) v(xdut.ph)
+.endc
+.end

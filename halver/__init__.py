@@ -1,0 +1,1 @@
+"""aboard-halver measurement code"""

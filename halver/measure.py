@@ -1,0 +1,233 @@
+"""Waveform measurements for the halver benches"""
+
+import re
+from dataclasses import dataclass
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+SPICE_SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+                "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+STRESS_PAIRS = (("d", "g"), ("d", "s"), ("d", "b"), ("g", "s"), ("g", "b"), ("s", "b"))
+
+
+def parse_spice_number(text):
+    """Read a SPICE number such as 5u, 1.2meg or 1e-9 (trailing unit letters are ignored)."""
+    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?([a-z]*)\s*",
+                         str(text).lower())
+    if not match:
+        raise MeasureError(f"{text!r} is not a number")
+    return float(match.group(1)) * SPICE_SCALES.get(match.group(2), 1.0)
+
+
+def logic_edges(time, signal, supply, rising):
+    """Times where a logic signal between 0 and its supply crosses half the supply.
+
+    An edge counts only once the signal has passed 30 % and 70 % of the supply, so
+    that ringing about the threshold is not taken for a pair of edges.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    supply = np.asarray(supply, dtype=float)
+
+    # Classify samples with hysteresis
+    code = np.full(signal.shape, -1)
+    code[(signal < 0.3 * supply) & (supply > 0)] = 0
+    code[(signal > 0.7 * supply) & (supply > 0)] = 1
+    known = np.where(code >= 0, np.arange(code.size), 0)
+    np.maximum.accumulate(known, out=known)
+    state = code[known]
+
+    # Find the changes of state
+    before, after = (0, 1) if rising else (1, 0)
+    changes = np.flatnonzero((state[:-1] == before) & (state[1:] == after)) + 1
+    if changes.size == 0:
+        return np.empty(0)
+
+    # Interpolate the half-supply crossing before each change
+    offset = signal - 0.5 * supply
+    far_side = np.flatnonzero(offset < 0 if rising else offset > 0)
+    last = far_side[np.searchsorted(far_side, changes) - 1]
+    fraction = offset[last] / (offset[last] - offset[last + 1])
+    return time[last] + fraction * (time[last + 1] - time[last])
+
+
+def clip(time, values, start, stop):
+    """Samples between start and stop, with interpolated end points."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is outside the record")
+    inside = (time > start) & (time < stop)
+    clipped_time = np.concatenate(([start], time[inside], [stop]))
+    ends = np.interp([start, stop], time, values)
+    clipped_values = np.concatenate(([ends[0]], values[inside], [ends[1]]))
+    return clipped_time, clipped_values
+
+
+def integral(time, values, start, stop):
+    clipped_time, clipped_values = clip(time, values, start, stop)
+    return float(np.sum(0.5 * (clipped_values[1:] + clipped_values[:-1]) * np.diff(clipped_time)))
+
+
+@dataclass
+class Window:
+    start: float
+    stop: float
+    cycles: int
+
+    @property
+    def length(self):
+        return self.stop - self.start
+
+
+def cycle_window(time, phase, vout, settle, min_cycles=2):
+    """Window between phase B-to-A transitions (PH falling) over whole cycles after settle."""
+    transitions = logic_edges(time, phase, vout, rising=False)
+    transitions = transitions[transitions >= settle]
+    cycles = transitions.size - 1
+    if cycles < min_cycles:
+        raise MeasureError(f"{max(cycles, 0)} whole cycles after {settle * 1e6:g} us, "
+                           f"at least {min_cycles} are needed")
+    window = Window(float(transitions[0]), float(transitions[-1]), cycles)
+
+    # Require live logic in the window
+    _, supply = clip(time, vout, window.start, window.stop)
+    if supply.min() < 0.5:
+        raise MeasureError(f"VOUT falls to {supply.min():.3f} V in the window")
+    return window
+
+
+def count_in(times, window):
+    return int(np.count_nonzero((times > window.start) & (times <= window.stop)))
+
+
+def regulation(time, vout, vin, ivin, phase, low, iload, cout, settle):
+    """Mean, ripple, efficiency and phase changes per low decision over the cycle window."""
+    time, vout, vin, ivin, phase, low = (np.asarray(wave, dtype=float)
+                                         for wave in (time, vout, vin, ivin, phase, low))
+    window = cycle_window(time, phase, vout, settle)
+    _, vout_clipped = clip(time, vout, window.start, window.stop)
+
+    # Add up energy in and out
+    energy_in = integral(time, vin * -ivin, window.start, window.stop)
+    if energy_in <= 0:
+        raise MeasureError(f"VIN delivers {energy_in:g} J in the window")
+    vout_start, vout_stop = vout_clipped[0], vout_clipped[-1]
+    energy_out = (iload * integral(time, vout, window.start, window.stop)
+                  + 0.5 * cout * (vout_stop**2 - vout_start**2))
+
+    # Count phase changes and low decisions
+    changes = (count_in(logic_edges(time, phase, vout, rising=True), window)
+               + count_in(logic_edges(time, phase, vout, rising=False), window))
+    decisions = count_in(logic_edges(time, low, vout, rising=True), window)
+    if decisions == 0:
+        raise MeasureError("no low decision in the window")
+
+    return {
+        "vout_mean": integral(time, vout, window.start, window.stop) / window.length,
+        "ripple_pp": 1e3 * float(vout_clipped.max() - vout_clipped.min()),
+        "efficiency": 100.0 * energy_out / energy_in,
+        "changes_per_decision": changes / decisions,
+        "changes": changes,
+        "decisions": decisions,
+    }
+
+
+def quiescent_current(time, vout, ivin, phase, settle):
+    """Mean current delivered by VIN over the cycle window, in nA."""
+    window = cycle_window(time, phase, vout, settle)
+    charge = integral(time, -np.asarray(ivin, dtype=float), window.start, window.stop)
+    return 1e9 * charge / window.length
+
+
+def settle_time(time, vout, ramp_start, low=1.24, high=1.36, hold=50e-6):
+    """Time from ramp_start after which vout stays within low..high to the end of the record."""
+    time = np.asarray(time, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    inside = (vout >= low) & (vout <= high)
+    if not inside[-1]:
+        raise MeasureError(f"VOUT is {vout[-1]:.3f} V at the end of the record")
+    outside = np.flatnonzero(~inside)
+    if outside.size == 0:
+        raise MeasureError("VOUT is inside the window from the first sample, so no start-up is recorded")
+
+    # Interpolate the last entry into the window
+    last = outside[-1]
+    bound = high if vout[last] > high else low
+    fraction = (bound - vout[last]) / (vout[last + 1] - vout[last])
+    entry = time[last] + fraction * (time[last + 1] - time[last])
+    if time[-1] - entry < hold:
+        raise MeasureError(f"VOUT settles {(time[-1] - entry) * 1e6:.1f} us before the end of the record, "
+                           f"less than {hold * 1e6:g} us")
+    return entry - ramp_start
+
+
+@dataclass
+class Stress:
+    volts: float
+    device: str
+    pair: str
+    time: float
+    record: str = ""
+
+
+def worst_stress(time, devices, voltages, record=""):
+    """Largest voltage between two terminals of any device.
+
+    devices holds (name, terminals) with terminals mapping d, g, s and b to nets,
+    and voltages maps each net other than ground (0) to its waveform.
+    """
+    if not devices:
+        raise MeasureError("no device to check")
+    time = np.asarray(time, dtype=float)
+    ground = np.zeros(time.size)
+    worst = None
+    seen = {}
+
+    for name, terminals in devices:
+        for first, second in STRESS_PAIRS:
+            nets = (terminals[first], terminals[second])
+            if nets[0] == nets[1]:
+                continue
+
+            # Reuse pairs of nets shared by several devices
+            key = tuple(sorted(nets))
+            if key not in seen:
+                waves = []
+                for net in key:
+                    if net == "0":
+                        waves.append(ground)
+                    elif net in voltages:
+                        waves.append(np.asarray(voltages[net], dtype=float))
+                    else:
+                        raise MeasureError(f"no voltage for net {net} of {name}")
+                difference = np.abs(waves[0] - waves[1])
+                index = int(np.argmax(difference))
+                seen[key] = (float(difference[index]), float(time[index]))
+
+            volts, at = seen[key]
+            if worst is None or volts > worst.volts:
+                worst = Stress(volts, name, f"{first}-{second}", at, record)
+
+    if worst is None:
+        raise MeasureError("every device has all four terminals on one net")
+    if not np.isfinite(worst.volts):
+        raise MeasureError(f"stress on {worst.device} is not a number")
+    return worst
+
+
+def worst_of(stresses):
+    """The largest of several stress results, the first one on a tie."""
+    if not stresses:
+        raise MeasureError("no stress result")
+    worst = stresses[0]
+    for stress in stresses[1:]:
+        if stress.volts > worst.volts:
+            worst = stress
+    return worst
