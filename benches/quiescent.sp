@@ -3,7 +3,8 @@ halver quiescent
 .include spice/core.spice
 .include spice/halver.spice
 
-Vvin vin 0 pwl(0 0 2u {vdd})
+* VIN starts at the VOUT level so that no well diode discharges VOUT
+Vvin vin 0 pwl(0 1.3 1u {vdd})
 Vref vrefsrc 0 1.3
 Rref vrefsrc vref 100k
 Vclk clksrc 0 pulse(0 1.3 1u 5n 5n 495n 1u)
@@ -17,7 +18,9 @@ Xdut vin vout vref clk 0 halver
 .control
 set num_threads=1
 option method=gear
-tran 1n 500u 0 5n uic
-write quiescent.raw v(vin) i(vvin) v(vout) v(xdut.ph) v(xdut.low)
+tran 1n 500u 0 20n uic
+let ph = v(xdut.ph)
+let low = v(xdut.low)
+write quiescent.raw v(vin) i(vvin) v(vout) ph low
 .endc
 .end

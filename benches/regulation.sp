@@ -7,7 +7,8 @@ halver regulation
 .csparam iload={iload}
 
 * supply, reference and clock through their source impedances
-Vvin vin 0 pwl(0 0 2u {vdd})
+* VIN starts at the VOUT level so that no well diode discharges VOUT
+Vvin vin 0 pwl(0 1.3 1u {vdd})
 Vref vrefsrc 0 1.3
 Rref vrefsrc vref 100k
 Vclk clksrc 0 pulse(0 1.3 1u 5n 5n 495n 1u)
@@ -31,7 +32,9 @@ let tstop = 120u
 if iload < 2e-6
   let tstop = 220u
 end
-tran 1n $&tstop 0 5n uic
-write regulation.raw v(vin) i(vvin) v(vout) v(xdut.ph) v(xdut.low)
+tran 1n $&tstop 0 20n uic
+let ph = v(xdut.ph)
+let low = v(xdut.low)
+write regulation.raw v(vin) i(vvin) v(vout) ph low
 .endc
 .end

@@ -21,11 +21,11 @@ XGDS on1 off off off on1b on on b1 b2 b3 b4 vin vout 0 g1s g1cs g2s g2cs g3s g3c
 
 * stacks, sized as S1 in the power stage
 Vsd vin vind 0
-XD1A md g1d vind vind sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.22 pd=34.3 ps=41.2
-XD1B ctd g1cd md md sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=3.63 pd=23.2 ps=29.0
+XD1A md g1d vind vind sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=3.63 pd=23.2 ps=29.0
+XD1B ctd g1cd md md sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=2.9 pd=19.2 ps=24.0
 Vss vin vins 0
-XS1A ms g1s vins vins sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.22 pd=34.3 ps=41.2
-XS1B cts b1 ms ms sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=3.63 pd=23.2 ps=29.0
+XS1A ms g1s vins vins sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=3.63 pd=23.2 ps=29.0
+XS1B cts b1 ms ms sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=2.9 pd=19.2 ps=24.0
 
 * CT returns to VOUT while the stack is open
 Rld ctd vout 10k

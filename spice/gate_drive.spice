@@ -4,29 +4,29 @@
 + G1 G1C G2 G2C G3 G3C G4 G4C RDYH NRDYH
 
 * S1 drivers, D1 low while S1 is closed
-* sized for about 10 ns edges into 2.2 pF
+* sized for about 10 ns edges into 1.7 pF
 XPD1 D1 ON1 VOUT VOUT sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XND1 D1 ON1 GND GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPD1X D1X ON1B VOUT VOUT sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XND1X D1X ON1B GND GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * S1 rail-side gate, coupled and restored to VIN
-* 2 pF is 15 times the gate node's own load, so G1 swings about 0.9 VOUT
-XCC1 D1 G1 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-XCC1X D1X G1X sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+* 1.5 pF is 15 times the gate node's own load, so G1 swings about 0.9 VOUT
+XCC1 D1 G1 sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+XCC1X D1X G1X sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 XPR1 G1 G1X VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPR1X G1X G1 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 10 MOhm with 2 pF gives 20 us, so the resistors only set the power-up state
-XR1 G1 VIN GND sky130_fd_pr__res_xhigh_po w=0.35 l=1470
-XR1X G1X VIN GND sky130_fd_pr__res_xhigh_po w=0.35 l=1470
+* 13 MOhm with 1.5 pF gives 20 us, so the resistors only set the power-up state
+XR1 G1 VIN GND sky130_fd_pr__res_xhigh_po w=0.35 l=1960
+XR1X G1X VIN GND sky130_fd_pr__res_xhigh_po w=0.35 l=1960
 * hold both nodes at VIN until READY, so the pair cannot latch S1 on during the ramp
 XPH1 G1 RDYH VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2.04 ps=2.04
 XPH1X G1X RDYH VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2.04 ps=2.04
 
 * S1 cascode gate about B1, swing about 0.33 V
-XCC1C D1 G1C sky130_fd_pr__cap_mim_m3_1 w=8.88 l=8.88
+XCC1C D1 G1C sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
 * Cs is ten times the cascode gate, so the mid node cannot bootstrap the gate
-XCS1C G1C B1 sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85
+XCS1C G1C B1 sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XR1C G1C B1 GND sky130_fd_pr__res_xhigh_po w=0.35 l=294
 
 * S3 drivers, D3 high while S3 is closed

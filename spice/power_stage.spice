@@ -3,10 +3,11 @@
 .subckt power_stage VIN VOUT GND CT CB G1 G1C G2 G2C G3 G3C G4 G4C RDYH NRDYH
 
 * S1 VIN to CT, pfet stack
-* rail-side device sees only about 1.1 V of coupled drive, so it is wide
-XP1A M1 G1 VIN VIN sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.22 pd=34.3 ps=41.2
+* rail-side device sees only about 1.1 V of coupled drive, so it is wide;
+* 1 kOhm for the stack at slow_cold, twice the S2 stack
+XP1A M1 G1 VIN VIN sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=3.63 pd=23.2 ps=29.0
 * cascode in its own n-well at M1, drive 1.3 to 1.8 V
-XP1B CT G1C M1 M1 sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=3.63 pd=23.2 ps=29.0
+XP1B CT G1C M1 M1 sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=2.9 pd=19.2 ps=24.0
 
 * S2 CB to VOUT, pfet stack at half the S1 resistance
 XP2A M2 G2 VOUT VOUT sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=6.67 pd=45.8 ps=52.6

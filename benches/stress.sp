@@ -1,0 +1,50 @@
+halver stress
+* Start-up to 3.6 V and a load step, three times: light load from either toggle state, then full load.
+.include spice/core.spice
+.include spice/halver.spice
+
+.param ilight=0.5u iheavy=10u
+.param ifirst=0.5u isecond=10u
+.param vout0=0 ph0=0
+
+Vvin vin 0 pwl(0 0 50u {vdd})
+Vref vrefsrc 0 1.3
+Rref vrefsrc vref 100k
+Vclk clksrc 0 pulse(0 1.3 1u 5n 5n 495n 1u)
+Rclk clksrc clk 1k
+Cout vout 0 1n
+
+* load step from the start-up load to the other one and back
+* the sink saturates above 0.1 V, as a transistor sink does
+Bload vout 0 i=min(1,max(0,v(vout)/0.1))*pwl(time, 0, {ifirst}, 120u, {ifirst}, 120.1u, {isecond}, 150u, {isecond}, 150.1u, {ifirst})
+
+Xdut vin vout vref clk 0 halver
+
+* the second start-up begins with VOUT charged and the toggle in phase B
+.ic v(vout)={vout0} v(xdut.ph)={ph0}
+
+.control
+set num_threads=1
+option method=gear
+
+* light load, toggle from rest
+tran 1n 180u 0 10n uic
+write stress.raw all
+
+* light load, toggle preset to phase B
+alterparam vout0=0.6
+alterparam ph0=0.6
+reset
+tran 1n 180u 0 10n uic
+write stress_2.raw all
+
+* full load during the ramp
+alterparam vout0=0
+alterparam ph0=0
+alterparam ifirst=10u
+alterparam isecond=0.5u
+reset
+tran 1n 180u 0 10n uic
+write stress_3.raw all
+.endc
+.end

@@ -1,0 +1,67 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it, with only the specification and the plan in hand.
+Each finding below is a case that fails in the plan as first written, worked by hand; none was simulated at the time.
+The plan was fixed for every finding, and no limit of the specification was eased.
+The last column names the bench or run that shows the fix in this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A PFM latch with D = CLK and enable = request toggles twice per low decision (once at the decision, once stale at the next edge), so the ripple at 3.6 V, 10 uA, slow_cold reaches 40 to 42 mV.
+     - blocking
+     - PH is a toggle flip-flop clocked by the comparator's low pulse, so exactly one phase change follows each low decision, at most one per CLK edge.
+     - ripple row at every corner; the regulation bench prints ``changes_per_decision``, which must be 1
+   * - 2
+     - A cascode gate coupled through Cc = 10 Cg alone swings 1.18 V instead of 0.3 V and puts 2.8 V across the S1 cascode. A small Cc alone leaves the gate soft, so the mid node bootstraps it through Cgs.
+     - blocking
+     - Each cascode gate has Cc from its driver and Cs of at least 10 Cg to its bias tap. Rail-side and cascode gates have separate coupling ratios.
+     - stress row at slow_cold and fast_hot; stack_ron bench with CT and the mid node switching
+   * - 3
+     - The low-line budget left out the converter's own load at full rate, so VOUT at 3.0 V, 10 uA, fast_hot came out at 1.21 to 1.26 V.
+     - serious
+     - Cfly is 20 pF, the gate drive is budgeted per phase change, and the low-line budget counts the full-rate internal load.
+     - vout_mean row at 3.0 V and 10 uA at every corner
+   * - 4
+     - S1's rail-side gate gets only the coupled swing (about 1.0 V) against a pfet_01v8 threshold of about 0.84 V at ss and 0 C, and a 2 us restore resistor lets the on level decay within the phase.
+     - serious
+     - S1 is sized for 1.0 V of drive at slow_cold. The restore pair holds both levels, and its resistor (time constant 20 us) only sets the power-up state.
+     - vout_mean at slow_cold, 3.0 V, 10 uA
+   * - 5
+     - When a top-plate switch closes, the packet current through the bottom stack moves CB about 0.5 V outside 0 to VOUT. With a bottom stack 1.75 times the top's resistance the S2 cascode sees 1.98 V.
+     - serious
+     - The bottom stacks have at most half the on-resistance of the top stacks (S1 986 Ohm, S2 441 Ohm, S3 598 Ohm, S4 275 Ohm at slow_cold, from a DC run of each stack at its on levels).
+     - stress row, which includes the first packet after a long hold and the load step
+   * - 6
+     - With PH undefined at start-up, a first phase B after READY pulls CT to 0 V with Cfly uncharged. A READY that clears below 1.1 V stops and restarts the converter up to VIN = 2.6 V.
+     - serious
+     - PH is held in phase A while READY is low. READY latches and clears only on the VIN power-on reset. The precharge keeps sourcing while VOUT is below its threshold, so it overlaps the converter until VIN passes about 2.6 V.
+     - startup row at every corner; stress row, whose bench starts from both initial states of the toggle
+   * - 7
+     - The bias taps lag the 72 mV/us ramp by 0.23 to 0.43 V at slow_cold because of the divider's Thevenin resistance and the resistor's own capacitance, and the S3 cascode then holds 2.07 V.
+     - serious
+     - The taps have MIM capacitors across every section, sized so that the capacitive division, with the gate networks that load each tap, equals the resistive one. The taps then follow the ramp without the resistive time constant.
+     - stress row at slow_cold
+   * - 8
+     - The model left out gate-drive energy, bias current and strobe and clock energy, about 1.3 uW together, so its efficiency was 7.9 points above the transistors'.
+     - serious
+     - The model takes energy per phase change, bias current and energy per strobe and clock edge from block benches at the same corner.
+     - model_efficiency row (the model is not built yet and is listed as pending)
+   * - 9
+     - Efficiency and quiescent current measured over whole numbers of phase changes depend on where the window starts, because VIN delivers charge only in phase A (71 % or 89 %, 100 or 150 nA, for one circuit).
+     - serious
+     - Both are measured between two B-to-A transitions over whole cycles, and the efficiency is corrected for the change of energy in Cout.
+     - pytest cases of the measurement code whose records start in either phase; efficiency and iq rows
+   * - 10
+     - A StrongARM sized for 25 mV of 3-sigma offset switches about 34 fF (57 fJ per decision). At 2 MHz that alone puts the quiescent current near the 200 nA stretch.
+     - serious
+     - The comparator is budgeted at 60 fJ per decision, and the strobe and clock at 60 nA on VOUT with a long-channel delay element.
+     - iq and iq_stretch rows
