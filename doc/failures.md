@@ -25,3 +25,23 @@ S1 was narrowed to 20 um and 16 um, which gives 986 Ohm and a ratio of 0.45, sti
 
 At ff, 70 C, 3.6 V (core testbench, schematic) the restore pfets of S1 saw 1.90 V between drain and gate when the first phase A pushed G1X above VIN faster than a 1 um device could clamp it.
 The restore pfets were widened to 2 um, which brought the figure to 1.67 V.
+
+## Double-tail comparator in place of a StrongARM
+
+The first comparator was a double-tail design, because a StrongARM with minimum latch devices showed 14.6 mV of offset sigma with its inputs at the supply (comparator testbench, tt_mm, 8 seeds).
+The specification names a StrongARM, so the block was redrawn as one.
+With the inputs at the supply, the input pair enters triode as soon as the latch NMOS turn on, and latch mismatch reached the input with a gain of about 0.8.
+Low-Vt latch NMOS (1/0.4) and a 0.42/3 tail limiter keep the pair in saturation longer. The offset is now 21.8 mV (3 sigma) at typical and 55 fJ per decision.
+
+## Phase toggle changed twice on one low decision
+
+In the first whole-circuit run at typical (regulation testbench, schematic) the phase toggle changed state on some LOW falling edges as well, so the ripple at 3.3 V and 5 uA was 54 mV.
+The master latch sampled the slave node directly, so the loop through both transmission gates held a single inverter and raced while both gates were half on.
+The master now samples a copy of the slave taken through two more gates, one with L = 0.5.
+
+## Latches flipped inside one time step
+
+With the default tolerances, the comparator latch and the phase toggle jumped to their other state within one accepted time step, with no input change (regulation testbench, typical and fast_hot, schematic).
+Such a flip gave a low decision with VOUT up to 14 mV above VREF, and 5 of 15 decisions in a 27 us record at fast_hot were suspect.
+The charge moved on these femtofarad nodes lies below the default charge tolerance of 10 fC, so the truncation-error check accepted the jump.
+Every bench now runs with reltol = 1e-4 and chgtol = 1e-15, which left no suspect decision in the same record, at 1.5 times the run time.
