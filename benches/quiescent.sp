@@ -1,5 +1,6 @@
 halver quiescent
-* No load: the converter idles on its own consumption, so the window spans at least two whole cycles.
+* No load: the converter idles on its own consumption, one cycle in about 250 us, so the record
+* is long enough for two whole cycles after the first B-to-A transition.
 .include spice/core.spice
 .include spice/halver.spice
 
@@ -18,7 +19,7 @@ Xdut vin vout vref clk 0 halver
 .control
 set num_threads=1
 option method=gear
-tran 1n 500u 0 20n uic
+tran 1n 700u 0 20n uic
 let ph = v(xdut.ph)
 let low = v(xdut.low)
 write quiescent.raw v(vin) i(vvin) v(vout) ph low

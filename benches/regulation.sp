@@ -30,7 +30,7 @@ option method=gear
 * run long enough for two whole cycles after 20 us at light load
 let tstop = 50u
 if iload < 2e-6
-  let tstop = 160u
+  let tstop = 140u
 end
 tran 1n $&tstop 0 20n uic
 let ph = v(xdut.ph)

@@ -19,7 +19,7 @@ Xdut vin vout vref clk 0 halver
 .control
 set num_threads=1
 option method=gear
-tran 1n 300u 0 20n uic
+tran 1n 250u 0 20n uic
 write startup.raw v(vin) v(vout) v(xdut.ready) v(xdut.ph)
 .endc
 .end

@@ -16,7 +16,8 @@ Cout vout 0 1n
 
 * load step from the start-up load to the other one and back
 * the sink saturates above 0.1 V, as a transistor sink does
-Bload vout 0 i=min(1,max(0,v(vout)/0.1))*pwl(time, 0, {ifirst}, 120u, {ifirst}, 120.1u, {isecond}, 150u, {isecond}, 150.1u, {ifirst})
+* the last point is far out, because pwl() in a B source extrapolates its last slope
+Bload vout 0 i=min(1,max(0,v(vout)/0.1))*pwl(time, 0, {ifirst}, 120u, {ifirst}, 120.1u, {isecond}, 150u, {isecond}, 150.1u, {ifirst}, 1, {ifirst})
 
 Xdut vin vout vref clk 0 halver
 

@@ -65,3 +65,35 @@ The last column names the bench or run that shows the fix in this project.
      - serious
      - The comparator is budgeted at 60 fJ per decision, and the strobe and clock at 60 nA on VOUT with a long-channel delay element.
      - iq and iq_stretch rows
+
+A second reading of the plan, again by hand, gave four more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The precharge need only source 20 uA below 1.0 V, but READY needs VOUT above 1.1 V. A source that falls through 10 uA at 1.05 V leaves VOUT there under a 10 uA load, READY never rises and the converter never starts. Offset can swap the two thresholds in a part that passes nominally.
+     - serious
+     - One comparison (VOUT against an 11/13 tap of VREF) both sets READY and ends the source, so the source keeps its full current until READY is asserted. After READY the source returns whenever VOUT falls below the same tap.
+     - startup row at every corner; precharge block testbench (``make blocks``), which was also run with three fixed-seed mismatch samples at 10 uA outside CI
+   * - 12
+     - During the VIN ramp the drivers are unpowered, and the S1 rail-side gates lag VIN through their 20 us restore resistors by up to 1.3 V. The restore pair then latches in a state that no driver chose, and S1 can close with VOUT near 0.
+     - serious
+     - A g5v0d10v5 pfet holds each node of the S1 restore pair at VIN while READY is low (RDYH from the precharge block), and a g5v0d10v5 nfet holds each node of the S3 pair at VOUT.
+     - stress row at slow_cold and fast_hot, whose records start from a VIN ramp
+   * - 13
+     - Before READY all four stacks are open and only leakage sets CT. With CT near 0 the S3 cascode sees its full bias across gate and drain, and with CT near VIN the S3 rail-side device sees 2.15 V.
+     - serious
+     - A res_xhigh_po divider, switched by g5v0d10v5 devices, parks CT at VIN/2 and a g5v0d10v5 nfet holds CB at GND while READY is low. Both are part of the power stage, so the core carries their load.
+     - stress row at slow_cold and fast_hot
+   * - 14
+     - The stress bench ramped VIN only at 0.5 uA. At 10 uA VOUT stays low for longer, so the worst start-up stress was never simulated.
+     - serious
+     - The stress bench runs three records: the ramp at 0.5 uA from rest, the ramp at 0.5 uA with the toggle preset to phase B, and the ramp at 10 uA, each followed by a load step. It reports the largest voltage over all three.
+     - stress row at slow_cold and fast_hot

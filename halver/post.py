@@ -93,9 +93,8 @@ def startup(records, folder):
 
 
 def stress(records, folder):
-    deck = os.environ.get("SIGNOFF_DECK", "").strip()
-    if not deck:
-        raise MeasureError("SIGNOFF_DECK is not set")
+    # Read the deck as it was simulated, unless another is named
+    deck = os.environ.get("SIGNOFF_DECK", "").strip() or str(Path(folder, "run.sp"))
     top = os.environ.get("SIGNOFF_TOP", "").strip() or "halver"
     devices = load_devices(Path(deck), Path(folder, "cells.spice"), top, Path.cwd())
     nets = sorted({net for device in devices for net in device.terminals.values()} - {"0"})

@@ -22,5 +22,12 @@ if [ -n "$missing" ]; then
 fi
 
 # Install Python packages
-python3 -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
-echo "setup: python packages ready"
+# A system Python marked as externally managed refuses a plain pip install, so fall back to
+# --break-system-packages and then to Debian's own packages.
+if ! python3 -c "import numpy, scipy, pytest, matplotlib" 2>/dev/null; then
+  python3 -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt \
+    || python3 -m pip install -q --no-cache-dir --disable-pip-version-check --break-system-packages -r requirements.txt \
+    || { apt-get update -q && apt-get install -y -q python3-numpy python3-scipy python3-pytest python3-matplotlib; }
+fi
+python3 -c "import numpy, scipy, pytest, matplotlib"
+echo "setup: python packages ready ($(python3 --version))"

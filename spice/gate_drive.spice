@@ -16,10 +16,8 @@ XCC1 D1 G1 sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 XCC1X D1X G1X sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 XPR1 G1 G1X VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPR1X G1X G1 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 13 MOhm with 1.5 pF gives 20 us, so the resistors only set the power-up state
-XR1 G1 VIN GND sky130_fd_pr__res_xhigh_po w=0.35 l=1960
-XR1X G1X VIN GND sky130_fd_pr__res_xhigh_po w=0.35 l=1960
 * hold both nodes at VIN until READY, so the pair cannot latch S1 on during the ramp
+* The holds set the power-up state, so the pair needs no restore resistors to VIN.
 XPH1 G1 RDYH VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2.04 ps=2.04
 XPH1X G1X RDYH VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2.04 ps=2.04
 
@@ -41,9 +39,6 @@ XCC3X D3X G3X sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 * restore pair in deep n-well, p-well at VOUT
 XNR3 G3 G3X VOUT VOUT sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNR3X G3X G3 VOUT VOUT sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 40 MOhm with 0.5 pF gives 20 us
-XR3 G3 VOUT GND sky130_fd_pr__res_xhigh_po w=0.35 l=5880
-XR3X G3X VOUT GND sky130_fd_pr__res_xhigh_po w=0.35 l=5880
 * hold both nodes at VOUT until READY
 XNH3 G3 NRDYH VOUT GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2.04 ps=2.04
 XNH3X G3X NRDYH VOUT GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2.04 ps=2.04

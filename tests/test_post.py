@@ -194,7 +194,17 @@ def test_stress_needs_deck(stress_run, capsys, monkeypatch):
     stress_record(stress_run / "stress.raw", 1.9, at=3)
     code, _, out, err = call("stress", capsys)
     assert (code, out) == (1, "")
-    assert "SIGNOFF_DECK" in err
+    assert "run.sp" in err
+
+
+def test_stress_reads_simulated_deck(stress_run, cases, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DECK")
+    (stress_run / "run.sp").write_text((cases / "stress" / "stress.sp").read_text())
+    (stress_run / "halver.spice").write_text((cases / "stress" / "halver.spice").read_text())
+    stress_record(stress_run / "stress.raw", 1.9, at=3)
+    code, figures, out, err = call("stress", capsys)
+    assert code == 0, err
+    assert figures == {"vmax": [pytest.approx(1.9)]}
 
 
 # Failures

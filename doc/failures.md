@@ -45,3 +45,15 @@ With the default tolerances, the comparator latch and the phase toggle jumped to
 Such a flip gave a low decision with VOUT up to 14 mV above VREF, and 5 of 15 decisions in a 27 us record at fast_hot were suspect.
 The charge moved on these femtofarad nodes lies below the default charge tolerance of 10 fC, so the truncation-error check accepted the jump.
 Every bench now runs with reltol = 1e-4 and chgtol = 1e-15, which left no suspect decision in the same record, at 1.5 times the run time.
+
+## Load step ran away in the stress testbench
+
+In the first stress run (typical, schematic) VOUT rose to 4.7 V in one record and fell to 0 V in another, right after the last load step at 150 us.
+The load is a B source whose current follows pwl(time, ...), and that function extrapolates the slope of its last segment, here 95 uA per ns.
+The table now ends with a point at 1 s. Up to the step, the largest terminal voltage in that run was 1.80 V (S1 cascode, gate to source).
+
+## Simulation time dominated by the strobes
+
+A regulation run at typical spends about 80 % of its time points within 50 ns of the clock edges, where the strobe, the comparator decision and the strobe end fall, and each time point costs about 1.2 ms.
+Half of that cost came from the res_xhigh_po instances, whose voltage-dependent body resistor ngspice evaluates as an expression.
+The precharge divider is simulated as two devices instead of thirteen units, and the S1 and S3 restore resistors were removed once the g5v0d10v5 holds set the power-up state of the restore pairs.
