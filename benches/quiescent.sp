@@ -1,6 +1,7 @@
 halver quiescent
-* No load: the converter idles on its own consumption, one cycle in about 250 us, so the record
-* is long enough for two whole cycles after the first B-to-A transition.
+* No load: the converter idles on its own consumption, one cycle in about 250 us.
+* VOUT starts just below VREF and Cfly as at the end of phase A, so that the first B-to-A transition comes early and
+* the record holds one whole cycle after it.
 .include spice/core.spice
 .include spice/halver.spice
 
@@ -14,12 +15,12 @@ Cout vout 0 1n
 
 Xdut vin vout vref clk 0 halver
 
-.ic v(vout)=1.3
+.ic v(vout)=1.29 v(xdut.ct)={vdd-1.29} v(xdut.cb)=1.29
 
 .control
 set num_threads=1
 option method=gear
-tran 1n 700u 0 20n uic
+tran 1n 420u 0 20n uic
 let ph = v(xdut.ph)
 let low = v(xdut.low)
 write quiescent.raw v(vin) i(vvin) v(vout) ph low

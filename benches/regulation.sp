@@ -27,10 +27,10 @@ Xdut vin vout vref clk 0 halver
 set num_threads=1
 option method=gear
 
-* run long enough for two whole cycles after 20 us at light load
+* run long enough for whole cycles after 20 us; a light-load cycle at 3.6 V lasts about 60 us
 let tstop = 50u
 if iload < 2e-6
-  let tstop = 140u
+  let tstop = 180u
 end
 tran 1n $&tstop 0 20n uic
 let ph = v(xdut.ph)

@@ -111,7 +111,9 @@ def regulation(time, vout, vin, ivin, phase, low, iload, cout, settle):
     """Mean, ripple, efficiency and phase changes per low decision over the cycle window."""
     time, vout, vin, ivin, phase, low = (np.asarray(wave, dtype=float)
                                          for wave in (time, vout, vin, ivin, phase, low))
-    window = cycle_window(time, phase, vout, settle)
+
+    # Take one whole cycle at least, because at 0.5 uA and 3.6 V a cycle lasts about 60 us
+    window = cycle_window(time, phase, vout, settle, min_cycles=1)
     _, vout_clipped = clip(time, vout, window.start, window.stop)
 
     # Add up energy in and out
@@ -141,7 +143,7 @@ def regulation(time, vout, vin, ivin, phase, low, iload, cout, settle):
 
 def quiescent_current(time, vout, ivin, phase, settle):
     """Mean current delivered by VIN over the cycle window, in nA."""
-    window = cycle_window(time, phase, vout, settle)
+    window = cycle_window(time, phase, vout, settle, min_cycles=1)
     charge = integral(time, -np.asarray(ivin, dtype=float), window.start, window.stop)
     return 1e9 * charge / window.length
 

@@ -137,12 +137,15 @@ def test_changes_per_decision_finds_double_toggle(converter):
     assert figures["changes_per_decision"] == 2.0
 
 
-def test_window_needs_two_whole_cycles(converter):
+def test_window_needs_whole_cycles(converter):
     record = converter(IDLE, CURRENTS)
     window = measure.cycle_window(record.time, record.phase, record.vout, record.edges[-3])
     assert window.cycles == 2
-    with pytest.raises(MeasureError, match="1 whole cycles"):
-        regulate(record, record.edges[-2])
+    assert regulate(record, record.edges[-2])["changes"] == 2
+    with pytest.raises(MeasureError, match="0 whole cycles"):
+        regulate(record, record.edges[-1])
+    with pytest.raises(MeasureError, match="0 whole cycles"):
+        measure.quiescent_current(record.time, record.vout, record.ivin, record.phase, record.edges[-2] + 1e-9)
     with pytest.raises(MeasureError):
         measure.quiescent_current(record.time, record.vout, record.ivin, record.phase, record.edges[-1] + 1e-9)
 
