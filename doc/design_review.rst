@@ -33,8 +33,8 @@ The last column names the bench or run that shows the fix in this project.
    * - 4
      - S1's rail-side gate gets only the coupled swing (about 1.0 V) against a pfet_01v8 threshold of about 0.84 V at ss and 0 C, and a 2 us restore resistor lets the on level decay within the phase.
      - serious
-     - S1 is sized for 1.0 V of drive at slow_cold. The restore pair holds both levels, and its resistor (time constant 20 us) only sets the power-up state.
-     - vout_mean at slow_cold, 3.0 V, 10 uA
+     - S1 is sized for 1.0 V of drive at slow_cold. The restore pair holds both levels. The power-up state is set by g5v0d10v5 holds (case 12) in place of the 20 us restore resistor, so nothing pulls the on level back during a phase.
+     - vout_mean at slow_cold, 3.0 V, 10 uA; core block testbench (``make blocks``), which gives 1.21 V of S1 drive at both ends of a 1 us phase at ss, 0 C, 3.0 V
    * - 5
      - When a top-plate switch closes, the packet current through the bottom stack moves CB about 0.5 V outside 0 to VOUT. With a bottom stack 1.75 times the top's resistance the S2 cascode sees 1.98 V.
      - serious
@@ -49,7 +49,7 @@ The last column names the bench or run that shows the fix in this project.
      - The bias taps lag the 72 mV/us ramp by 0.23 to 0.43 V at slow_cold because of the divider's Thevenin resistance and the resistor's own capacitance, and the S3 cascode then holds 2.07 V.
      - serious
      - The taps have MIM capacitors across every section, sized so that the capacitive division, with the gate networks that load each tap, equals the resistive one. The taps then follow the ramp without the resistive time constant.
-     - stress row at slow_cold
+     - stress row at slow_cold; core block testbench, where the taps stay within 43 mV of their ratio during the ramp and sag by at most 37 mV per phase change at ss, 0 C, 3.0 V
    * - 8
      - The model left out gate-drive energy, bias current and strobe and clock energy, about 1.3 uW together, so its efficiency was 7.9 points above the transistors'.
      - serious
@@ -58,7 +58,7 @@ The last column names the bench or run that shows the fix in this project.
    * - 9
      - Efficiency and quiescent current measured over whole numbers of phase changes depend on where the window starts, because VIN delivers charge only in phase A (71 % or 89 %, 100 or 150 nA, for one circuit).
      - serious
-     - Both are measured between two B-to-A transitions over whole cycles, and the efficiency is corrected for the change of energy in Cout.
+     - Both are measured between two B-to-A transitions over whole cycles, and the efficiency is corrected for the change of energy in Cout. The quiescent record holds one whole no-load cycle (about 230 us) rather than two, to keep the run within CI time.
      - pytest cases of the measurement code whose records start in either phase; efficiency and iq rows
    * - 10
      - A StrongARM sized for 25 mV of 3-sigma offset switches about 34 fF (57 fJ per decision). At 2 MHz that alone puts the quiescent current near the 200 nA stretch.

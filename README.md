@@ -35,6 +35,30 @@ Regulation is pulse-frequency: a StrongARM comparator is strobed at each edge of
 
 RESULTS_TABLE
 
+## Design notes
+
+The four switches and their drives are as follows.
+
+| Switch | Devices (rail side, cap side) | Rail-side gate | Cascode gate |
+|---|---|---|---|
+| S1 VIN-CT | pfet 20/0.15, pfet 16/0.15 | coupled through 1.5 pF, restore pair to VIN | tap B1 (0.57 VIN), about 0.33 V of swing |
+| S2 CB-VOUT | pfet 40/0.15, pfet 40/0.15 | driven directly from VOUT | tap B2 (0.15 VIN), about 0.45 V of swing |
+| S3 CT-VOUT | nfet 5/0.15, nfet 5/0.15, deep n-well | coupled through 0.5 pF, restore pair to VOUT | tap B3 (0.76 VIN), about 0.33 V of swing |
+| S4 CB-GND | nfet 10/0.15, nfet 10/0.15 | driven directly from VOUT | tap B4 (0.25 VIN), about 0.45 V of swing |
+
+Each cascode gate has a coupling capacitor from its driver, a capacitor of at least ten times its gate capacitance to its tap, and a 2 MOhm res_xhigh_po to the tap.
+The bias taps come from one 100 MOhm res_xhigh_po string with a MIM capacitor across each section, sized so that the capacitive division, with the gate networks that load each tap, equals the resistive one.
+The bottom stacks have less than half the on-resistance of the top stacks (S1 986 Ohm, S2 441 Ohm, S3 598 Ohm, S4 275 Ohm at slow_cold, from a DC run of each stack at its on levels, schematic).
+
+Before READY, g5v0d10v5 devices hold both nodes of each restore pair at their off level, park CT at VIN/2 through a 2 x 1 MOhm divider and hold CB at GND.
+These holds replace the restore resistors of the plan, because they also set the power-up state and cannot let the pair latch S1 on during the VIN ramp.
+The precharge compares VOUT with an 11/13 tap of VREF. The same decision sets READY and ends its 40 to 70 uA source, so the source keeps its full current until READY is asserted.
+
+NMOS devices whose source sits on VOUT or on a stack mid node (S3, the S4 cascode, the S3 restore pair) are drawn with their own p-well in a deep n-well.
+Series NMOS inside the logic gates and the comparator keep their body at GND.
+
+Every testbench runs with reltol = 1e-4 and chgtol = 1e-15. At the defaults the comparator latch and the phase toggle jumped to their other state within one accepted time step (see the design failures).
+
 ## Running it
 
 You need the sign-off command `signoff` on the PATH, ngspice 45 and the SKY130 PDK under `$PDK_ROOT`.
