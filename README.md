@@ -33,7 +33,28 @@ Regulation is pulse-frequency: a StrongARM comparator is strobed at each edge of
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `.ci/run` in a fresh clone (`signoff run signoff/halver.toml`, 73.7 minutes on 8 cores).
+All of them are simulated on the schematic netlist with estimated wire loads, because the core is not drawn yet.
+Mismatch rows use six fixed-seed samples at each corner.
+
+| Row | Limit | Figure | Bench, corner, netlist | Status |
+|---|---|---|---|---|
+| function_typical, VOUT mean at 3.3 V, 5 uA | 1.24 to 1.36 V | 1.3030 V | regulation, typical, schematic | met |
+| function, VOUT mean at 3.3 V, 5 uA | 1.24 to 1.36 V | 1.3020 to 1.3039 V | regulation, three corners, schematic | met |
+| vout_mean (row 1), 0.5 and 10 uA, 3.0 and 3.6 V, mismatch | 1.24 to 1.36 V | 1.2981 to 1.3168 V | regulation, three corners, 72 runs, schematic | met |
+| efficiency (row 2), 5 uA, 3.3 V | at least 55 % | 69.5 % (worst, fast_hot) | regulation, three corners, schematic | met on the schematic; the extracted core is open |
+| iq (row 3), no load, 3.3 V | at most 400 nA | not measured | quiescent, typical, schematic | open: the record held one B-to-A transition only |
+| stress (row 4), 3.6 V, start-up and load step | at most 1.98 V | 1.843 V (S3 cascode, gate to source) | stress, slow_cold and fast_hot, schematic | met |
+| startup (row 5), 50 us ramp to 3.6 V, 10 uA | at most 200 us | 61.0 us (worst, slow_cold) | startup, three corners, schematic | met |
+| ripple (row 6), 10 uA, 3.6 V | at most 40 mV | 24.5 mV (worst of typical and slow_cold) | regulation, three corners, schematic | met |
+| stack_ron (stretch) | at least 15 % | 1.2 % | stack_ron, typical, schematic | missed (stretch) |
+| iq_stretch (stretch) | at most 200 nA | not measured | quiescent, typical, schematic | open (stretch) |
+| model_efficiency | at most 3 points | no model yet | none | open |
+
+Over the one whole no-load cycle that the quiescent record does hold (between its two A-to-B transitions), the VIN current averages 112 nA.
+That figure was read from the same run's record by hand and is not a sign-off figure.
+Every regulation run gave exactly one phase change per low decision.
+The open items, with their reasons, are listed in `signoff/pending`.
 
 ## Design notes
 
@@ -71,7 +92,7 @@ make signoff     # install the Python packages, then run signoff on every config
 make check       # the tests: pytest on the measurement code, then the same sign-off run
 ```
 
-`bash .ci/run` runs `make check`. A whole run takes about 45 minutes on 8 cores.
+`bash .ci/run` runs `make check`. A whole run takes about 75 minutes on 8 cores, most of it in the 72 mismatch runs of the regulation testbench.
 
 ## Layout of the repository
 

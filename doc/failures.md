@@ -57,3 +57,15 @@ The table now ends with a point at 1 s. Up to the step, the largest terminal vol
 A regulation run at typical spends about 80 % of its time points within 50 ns of the clock edges, where the strobe, the comparator decision and the strobe end fall, and each time point costs about 1.2 ms.
 Half of that cost came from the res_xhigh_po instances, whose voltage-dependent body resistor ngspice evaluates as an expression.
 The precharge divider is simulated as two devices instead of thirteen units, and the S1 and S3 restore resistors were removed once the g5v0d10v5 holds set the power-up state of the restore pairs.
+
+## Quiescent record too short for a whole cycle
+
+The first full run (quiescent testbench, typical, schematic) ended with no figure for the quiescent rows, because its 420 us record held only one B-to-A transition.
+At no load one phase change follows about 120 us after the previous one, so a whole cycle lasts about 240 us, and the first phase A after READY delivered a 20 mV packet that delayed the first decision.
+Over the one whole cycle between the record's two A-to-B transitions the VIN current averages 112 nA (read by hand from the same record).
+The row stays open until the record is lengthened or starts in phase B, which costs about 10 more minutes of CI time.
+
+## Stack on-resistance reduction fell
+
+The stack_ron testbench (typical, schematic) gave 8.7 % before the S1 restore resistors were removed and the tap capacitors were enlarged, and 1.2 % in the full run after those changes.
+The cause has not been found yet. The row is a stretch goal and gates nothing.
