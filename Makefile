@@ -19,6 +19,8 @@ signoff: setup
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+	@echo "== simulation minutes, run by run"
+	@$(PYTHON) scripts/sim_minutes.py build/signoff/*/spec
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 

@@ -1,12 +1,10 @@
 halver quiescent
-* No load: the converter idles on its own consumption, one cycle in about 250 us.
-* VOUT starts just below VREF and Cfly as at the end of phase A, so that the first B-to-A transition comes early and
-* the record holds one whole cycle after it.
+* No load: the converter idles on its own consumption, from the steady state of that point.
 .include spice/core.spice
 .include spice/halver.spice
 
-* VIN starts at the VOUT level so that no well diode discharges VOUT
-Vvin vin 0 pwl(0 1.3 1u {vdd})
+* supply, reference and clock through their source impedances
+Vvin vin 0 {vdd}
 Vref vrefsrc 0 1.3
 Rref vrefsrc vref 100k
 Vclk clksrc 0 pulse(0 1.3 1u 5n 5n 495n 1u)
@@ -15,14 +13,76 @@ Cout vout 0 1n
 
 Xdut vin vout vref clk 0 halver
 
-.ic v(vout)=1.29 v(xdut.ct)={vdd-1.29} v(xdut.cb)=1.29
+* start at the end of a phase B
+* Cfly has been in parallel with the output, so CT = VOUT and CB = 0, and READY is latched
+* (LATCHED_B low). VREF settles about 4 mV below its source because of the precharge divider,
+* so VOUT starts 2 mV above the comparator's trip point, which the idle load reaches in about
+* 15 us.
+.ic v(vout)=1.30 v(xdut.ct)=1.30 v(xdut.cb)=0 v(xdut.ph)=1.30
++ v(xdut.xpre.latched)={vdd} v(xdut.xpre.latched_b)=0
 
 .control
 set num_threads=1
 option method=gear
-tran 1n 420u 0 20n uic
+save i(vvin) v(vout) v(xdut.ph) v(xdut.low)
+
+* stop at every phase change until the record holds one whole cycle after a steady one
+* A phase change is steady when its strobe follows one that decided high, so more than
+* 0.75 us after the previous change (the first strobe is at 1 us). A no-load cycle moves two
+* packets of about (VIN - 2 VOUT) Cfly/(Cfly + Cout) = 14 pC on about 150 nA, so it lasts
+* about 190 us.
+let span = 0
+let limit = 500e-6
+let wanted = 2
+let previous = 0.5e-6
+let steady = 0
+let since = 0
+let changes = 0
+let finished = 0
+stop when v(xdut.ph) < 0.65
+tran 1n $&limit 0 50n
+while finished = 0
+  let now = time[length(time) - 1]
+  let level = v(xdut.ph)[length(time) - 1]
+  let changes = changes + 1
+  if steady = 0
+    if now - previous > 0.75e-6
+      let steady = changes
+      let since = now
+    end
+  end
+  let previous = now
+  delete all
+  if now > limit - 0.1e-6
+    let finished = 1
+  end
+  if steady > 0
+    if changes = steady + wanted
+      if now - since < span
+        let wanted = wanted + 2
+      else
+        let finished = 1
+      end
+    end
+  end
+  if finished = 0
+    if level > 0.65
+      stop when v(xdut.ph) < 0.65
+    else
+      stop when v(xdut.ph) > 0.65
+    end
+    resume
+  end
+end
+
+* end the record a little after the last change
+let tail = now + 0.2e-6
+stop when time > tail
+resume
+echo "quiescent: $&changes phase changes, steady from change $&steady, record ends at $&tail s"
+
 let ph = v(xdut.ph)
 let low = v(xdut.low)
-write quiescent.raw v(vin) i(vvin) v(vout) ph low
+write quiescent.raw i(vvin) v(vout) ph low
 .endc
 .end

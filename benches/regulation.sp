@@ -1,5 +1,5 @@
 halver regulation
-* Starts near steady state and measures mean, ripple and efficiency over whole cycles.
+* Starts at the steady state of its operating point and stops once it holds whole cycles.
 .include spice/core.spice
 .include spice/halver.spice
 
@@ -7,8 +7,7 @@ halver regulation
 .csparam iload={iload}
 
 * supply, reference and clock through their source impedances
-* VIN starts at the VOUT level so that no well diode discharges VOUT
-Vvin vin 0 pwl(0 1.3 1u {vdd})
+Vvin vin 0 {vdd}
 Vref vrefsrc 0 1.3
 Rref vrefsrc vref 100k
 Vclk clksrc 0 pulse(0 1.3 1u 5n 5n 495n 1u)
@@ -21,18 +20,79 @@ Bload vout 0 i={iload}*min(1,max(0,v(vout)/0.1))
 
 Xdut vin vout vref clk 0 halver
 
-.ic v(vout)=1.3
+* start at the end of a phase B
+* Cfly has been in parallel with the output, so CT = VOUT and CB = 0, and READY is latched
+* (LATCHED_B low). VREF settles about 4 mV below its source because of the precharge divider,
+* so VOUT starts 2 mV above the comparator's trip point when its offset is zero. Everything else
+* comes from the operating point, and the rail-side gates that it leaves off reach their
+* levels within the first cycle.
+.ic v(vout)=1.30 v(xdut.ct)=1.30 v(xdut.cb)=0 v(xdut.ph)=1.30
++ v(xdut.xpre.latched)={vdd} v(xdut.xpre.latched_b)=0
 
 .control
 set num_threads=1
 option method=gear
+save v(vin) i(vvin) v(vout) v(xdut.ph) v(xdut.low)
 
-* run long enough for whole cycles after 20 us; a light-load cycle at 3.6 V lasts about 60 us
-let tstop = 50u
+* stop at every phase change until the record holds whole cycles after a steady one
+* A phase change is steady when its strobe follows one that decided high, so more than
+* 0.75 us after the previous change (the first strobe is at 1 us). At light load one cycle
+* lasts up to about 70 us. Heavy loads take whole cycles over at least 3 us, because a cycle
+* can be as short as 1 us there.
+let span = 3e-6
+let limit = 40e-6
 if iload < 2e-6
-  let tstop = 180u
+  let span = 0
+  let limit = 200e-6
 end
-tran 1n $&tstop 0 20n uic
+let wanted = 2
+let previous = 0.5e-6
+let steady = 0
+let since = 0
+let changes = 0
+let finished = 0
+stop when v(xdut.ph) < 0.65
+tran 1n $&limit 0 50n
+while finished = 0
+  let now = time[length(time) - 1]
+  let level = v(xdut.ph)[length(time) - 1]
+  let changes = changes + 1
+  if steady = 0
+    if now - previous > 0.75e-6
+      let steady = changes
+      let since = now
+    end
+  end
+  let previous = now
+  delete all
+  if now > limit - 0.1e-6
+    let finished = 1
+  end
+  if steady > 0
+    if changes = steady + wanted
+      if now - since < span
+        let wanted = wanted + 2
+      else
+        let finished = 1
+      end
+    end
+  end
+  if finished = 0
+    if level > 0.65
+      stop when v(xdut.ph) < 0.65
+    else
+      stop when v(xdut.ph) > 0.65
+    end
+    resume
+  end
+end
+
+* end the record a little after the last change
+let tail = now + 0.2e-6
+stop when time > tail
+resume
+echo "regulation: $&changes phase changes, steady from change $&steady, record ends at $&tail s"
+
 let ph = v(xdut.ph)
 let low = v(xdut.low)
 write regulation.raw v(vin) i(vvin) v(vout) ph low

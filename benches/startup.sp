@@ -19,7 +19,26 @@ Xdut vin vout vref clk 0 halver
 .control
 set num_threads=1
 option method=gear
-tran 1n 250u 0 20n uic
+save v(vin) v(vout) v(xdut.ready) v(xdut.ph)
+
+* stop at 130 us when VOUT has stayed in its window since 80 us, else run on to 250 us
+stop when time > 130u
+tran 1n 250u 0 50n uic
+let late = time ge 80e-6
+let lowest = vecmin(v(vout) + 10 * (1 - late))
+let highest = vecmax(v(vout) * late)
+let settled = 0
+if lowest > 1.24
+  if highest < 1.36
+    let settled = 1
+  end
+end
+delete all
+if settled = 0
+  resume
+end
+let last = time[length(time) - 1]
+echo "startup: record ends at $&last s"
 write startup.raw v(vin) v(vout) v(xdut.ready) v(xdut.ph)
 .endc
 .end

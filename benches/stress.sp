@@ -17,7 +17,7 @@ Cout vout 0 1n
 * load step from the start-up load to the other one and back
 * the sink saturates above 0.1 V, as a transistor sink does
 * the last point is far out, because pwl() in a B source extrapolates its last slope
-Bload vout 0 i=min(1,max(0,v(vout)/0.1))*pwl(time, 0, {ifirst}, 120u, {ifirst}, 120.1u, {isecond}, 150u, {isecond}, 150.1u, {ifirst}, 1, {ifirst})
+Bload vout 0 i=min(1,max(0,v(vout)/0.1))*pwl(time, 0, {ifirst}, 100u, {ifirst}, 100.1u, {isecond}, 120u, {isecond}, 120.1u, {ifirst}, 1, {ifirst})
 
 Xdut vin vout vref clk 0 halver
 
@@ -29,14 +29,14 @@ set num_threads=1
 option method=gear
 
 * light load, toggle from rest
-tran 1n 180u 0 10n uic
+tran 1n 150u 0 50n uic
 write stress.raw all
 
 * light load, toggle preset to phase B
 alterparam vout0=0.6
 alterparam ph0=0.6
 reset
-tran 1n 180u 0 10n uic
+tran 1n 150u 0 50n uic
 write stress_2.raw all
 
 * full load during the ramp
@@ -45,7 +45,7 @@ alterparam ph0=0
 alterparam ifirst=10u
 alterparam isecond=0.5u
 reset
-tran 1n 180u 0 10n uic
+tran 1n 150u 0 50n uic
 write stress_3.raw all
 .endc
 .end

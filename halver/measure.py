@@ -86,15 +86,46 @@ class Window:
         return self.stop - self.start
 
 
-def cycle_window(time, phase, vout, settle, min_cycles=2):
-    """Window between phase B-to-A transitions (PH falling) over whole cycles after settle."""
-    transitions = logic_edges(time, phase, vout, rising=False)
-    transitions = transitions[transitions >= settle]
-    cycles = transitions.size - 1
+def steady_decisions(decisions, first_strobe, strobe):
+    """Low decisions that follow a strobe which decided high.
+
+    VOUT has then come down to the comparator's own trip point, as it does in steady
+    operation, whatever state the record started in. A strobe before the first one
+    is assumed to have decided low.
+    """
+    previous = np.concatenate(([first_strobe - strobe], decisions[:-1]))
+    return decisions[decisions - previous > 1.5 * strobe]
+
+
+def cycle_window(time, phase, vout, low, settle, first_strobe, strobe, min_cycles=1):
+    """Window over whole cycles, between like phase changes from the first steady one on.
+
+    The first phase change counted is the first one at or after settle that a steady
+    low decision made, within one strobe interval of that decision.
+    """
+    rising = logic_edges(time, phase, vout, rising=True)
+    falling = logic_edges(time, phase, vout, rising=False)
+    decisions = logic_edges(time, low, vout, rising=True)
+
+    # Find the phase change that the first steady decision made
+    start = None
+    for decided in steady_decisions(decisions, first_strobe, strobe):
+        following = [edges[edges > decided] for edges in (rising, falling)]
+        following = sorted((edges for edges in following if edges.size and edges[0] - decided <= strobe),
+                           key=lambda edges: edges[0])
+        if following and following[0][0] >= settle:
+            start = following[0]
+            break
+    if start is None:
+        raise MeasureError(f"no phase change from {settle * 1e6:g} us on follows a low decision "
+                           f"after a high one")
+
+    # Take whole cycles between like phase changes
+    cycles = start.size - 1
     if cycles < min_cycles:
-        raise MeasureError(f"{max(cycles, 0)} whole cycles after {settle * 1e6:g} us, "
-                           f"at least {min_cycles} are needed")
-    window = Window(float(transitions[0]), float(transitions[-1]), cycles)
+        raise MeasureError(f"{cycles} whole cycles after the first steady phase change at "
+                           f"{start[0] * 1e6:.3f} us, at least {min_cycles} are needed")
+    window = Window(float(start[0]), float(start[-1]), cycles)
 
     # Require live logic in the window
     _, supply = clip(time, vout, window.start, window.stop)
@@ -107,13 +138,22 @@ def count_in(times, window):
     return int(np.count_nonzero((times > window.start) & (times <= window.stop)))
 
 
-def regulation(time, vout, vin, ivin, phase, low, iload, cout, settle):
+def suspect_decisions(time, vout, low, threshold):
+    """Low decisions taken while VOUT stood above threshold."""
+    if not (np.all(np.isfinite(vout)) and np.all(np.isfinite(low))):
+        raise MeasureError("VOUT or LOW is not a number in the record")
+    decisions = logic_edges(time, low, vout, rising=True)
+    return int(np.count_nonzero(np.interp(decisions, time, vout) > threshold))
+
+
+def regulation(time, vout, vin, ivin, phase, low, iload, cout, settle=0.0,
+               first_strobe=1e-6, strobe=0.5e-6, suspect_above=1.325):
     """Mean, ripple, efficiency and phase changes per low decision over the cycle window."""
     time, vout, vin, ivin, phase, low = (np.asarray(wave, dtype=float)
                                          for wave in (time, vout, vin, ivin, phase, low))
-
-    # Take one whole cycle at least, because at 0.5 uA and 3.6 V a cycle lasts about 60 us
-    window = cycle_window(time, phase, vout, settle, min_cycles=1)
+    if not all(np.all(np.isfinite(wave)) for wave in (time, vout, vin, ivin, phase, low)):
+        raise MeasureError("the record holds a sample that is not a number")
+    window = cycle_window(time, phase, vout, low, settle, first_strobe, strobe)
     _, vout_clipped = clip(time, vout, window.start, window.stop)
 
     # Add up energy in and out
@@ -138,12 +178,14 @@ def regulation(time, vout, vin, ivin, phase, low, iload, cout, settle):
         "changes_per_decision": changes / decisions,
         "changes": changes,
         "decisions": decisions,
+        "suspect_decisions": suspect_decisions(time, vout, low, suspect_above),
+        "cycles": window.cycles,
     }
 
 
-def quiescent_current(time, vout, ivin, phase, settle):
+def quiescent_current(time, vout, ivin, phase, low, settle=0.0, first_strobe=1e-6, strobe=0.5e-6):
     """Mean current delivered by VIN over the cycle window, in nA."""
-    window = cycle_window(time, phase, vout, settle, min_cycles=1)
+    window = cycle_window(time, phase, vout, low, settle, first_strobe, strobe)
     charge = integral(time, -np.asarray(ivin, dtype=float), window.start, window.stop)
     return 1e9 * charge / window.length
 

@@ -62,24 +62,36 @@ def vectors(record, names):
     return [record.vector(name) for name in names]
 
 
+def strobe_timing():
+    """Earliest start of the window, first strobe and strobe interval, in seconds."""
+    return {
+        "settle": microseconds("SIGNOFF_SETTLE_US", 0.0),
+        "first_strobe": microseconds("SIGNOFF_FIRST_STROBE_US", 1.0),
+        "strobe": microseconds("SIGNOFF_STROBE_US", 0.5),
+    }
+
+
 def regulation(records, folder):
     iload = setting("SIGNOFF_ILOAD")
     cout = setting("SIGNOFF_COUT", 1e-9)
-    settle = microseconds("SIGNOFF_SETTLE_US", 20.0)
+
+    # Count low decisions above VREF plus the comparator's 3-sigma offset budget
+    suspect_above = setting("SIGNOFF_VREF", 1.3) + setting("SIGNOFF_OFFSET_3SIGMA", 0.025)
     figures = []
     for record in records:
         vout, vin, ivin, phase, low = vectors(record, CONVERTER_VECTORS)
-        result = measure.regulation(record.time, vout, vin, ivin, phase, low, iload, cout, settle)
+        result = measure.regulation(record.time, vout, vin, ivin, phase, low, iload, cout,
+                                    suspect_above=suspect_above, **strobe_timing())
         figures += list(result.items())
     return figures, []
 
 
 def quiescent(records, folder):
-    settle = microseconds("SIGNOFF_SETTLE_US", 20.0)
     figures = []
     for record in records:
-        vout, ivin, phase = vectors(record, ("v(vout)", "i(vvin)", "v(ph)"))
-        figures.append(("iq", measure.quiescent_current(record.time, vout, ivin, phase, settle)))
+        vout, ivin, phase, low = vectors(record, ("v(vout)", "i(vvin)", "v(ph)", "v(low)"))
+        iq = measure.quiescent_current(record.time, vout, ivin, phase, low, **strobe_timing())
+        figures.append(("iq", iq))
     return figures, []
 
 

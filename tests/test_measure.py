@@ -103,7 +103,7 @@ def test_window_start_phase_does_not_matter(converter, lead_phase, settle_phase)
     offset = 20 if settle_phase == "A" else 200
     settle = record.edges[1] + offset * 10e-9
     figures = regulate(record, settle)
-    iq = measure.quiescent_current(record.time, record.vout, record.ivin, record.phase, settle)
+    iq = measure.quiescent_current(record.time, record.vout, record.ivin, record.phase, record.low, settle)
 
     cycle = record.edges[1] - record.edges[0]
     per_cycle_out = ILOAD * record.vout_integral(record.edges[2], record.edges[3])
@@ -139,15 +139,33 @@ def test_changes_per_decision_finds_double_toggle(converter):
 
 def test_window_needs_whole_cycles(converter):
     record = converter(IDLE, CURRENTS)
-    window = measure.cycle_window(record.time, record.phase, record.vout, record.edges[-3])
+    window = measure.cycle_window(record.time, record.phase, record.vout, record.low, record.edges[-3],
+                                  first_strobe=1e-6, strobe=0.5e-6)
     assert window.cycles == 2
     assert regulate(record, record.edges[-2])["changes"] == 2
     with pytest.raises(MeasureError, match="0 whole cycles"):
         regulate(record, record.edges[-1])
-    with pytest.raises(MeasureError, match="0 whole cycles"):
-        measure.quiescent_current(record.time, record.vout, record.ivin, record.phase, record.edges[-2] + 1e-9)
-    with pytest.raises(MeasureError):
-        measure.quiescent_current(record.time, record.vout, record.ivin, record.phase, record.edges[-1] + 1e-9)
+    with pytest.raises(MeasureError, match="no phase change"):
+        measure.quiescent_current(record.time, record.vout, record.ivin, record.phase, record.low,
+                                  record.edges[-1] + 1e-9)
+
+
+@pytest.mark.parametrize("lead, first_edge", [(105, 1), (200, 0)])
+def test_window_starts_at_first_steady_change(converter, lead, first_edge):
+    record = converter(IDLE, CURRENTS, lead=lead)
+
+    # A first decision at the first strobe may have found VOUT below the trip point from the start
+    figures = regulate(record, 0.0)
+    start, stop = record.edges[first_edge], record.edges[-1]
+    assert figures["cycles"] == len(IDLE) - first_edge
+    assert figures["vout_mean"] == pytest.approx(record.vout_integral(start, stop) / (stop - start), rel=1e-9)
+
+
+def test_window_needs_a_steady_decision(converter):
+    record = converter(IDLE, CURRENTS)
+    with pytest.raises(MeasureError, match="after a high one"):
+        measure.regulation(record.time, record.vout, record.vin, record.ivin, record.phase, record.low,
+                           ILOAD, COUT, strobe=20e-6)
 
 
 def test_window_needs_live_vout(converter):
@@ -160,7 +178,7 @@ def test_window_needs_live_vout(converter):
 
 def test_quiescent_current_known_answer(converter):
     record = converter(IDLE, CURRENTS)
-    iq = measure.quiescent_current(record.time, record.vout, record.ivin, record.phase, record.edges[2])
+    iq = measure.quiescent_current(record.time, record.vout, record.ivin, record.phase, record.low, record.edges[2])
     expected = record.charges[2:].sum() / (record.edges[-1] - record.edges[2])
     assert iq == pytest.approx(1e9 * expected, rel=1e-9)
     assert iq > 0
@@ -254,3 +272,32 @@ def test_worst_of_records(order):
     worst = measure.worst_of(stresses)
     assert worst.volts == 1.99
     assert worst.record == f"stress_{order.index(1.99) + 1}.raw"
+
+
+# Low decisions above the trip point
+
+def decision_record(levels):
+    """VOUT steps through levels, with one low pulse in the middle of each step."""
+    time = np.arange(0, len(levels) * 1e-6, 10e-9)
+    step = (time // 1e-6).astype(int)
+    vout = np.asarray(levels)[step]
+    low = np.where((time % 1e-6 > 0.4e-6) & (time % 1e-6 < 0.45e-6), vout, 0.0)
+    return time, vout, low
+
+
+@pytest.mark.parametrize("levels, count", [
+    ([1.30, 1.33, 1.29, 1.30], 1),
+    ([1.33, 1.30, 1.29, 1.30], 1),
+    ([1.30, 1.29, 1.30, 1.33], 1),
+    ([1.326, 1.33, 1.29, 1.324], 2),
+])
+def test_suspect_decisions(levels, count):
+    time, vout, low = decision_record(levels)
+    assert measure.suspect_decisions(time, vout, low, 1.325) == count
+
+
+def test_suspect_decisions_garbled_record():
+    time, vout, low = decision_record([1.30, 1.30, 1.30])
+    vout[150:] = np.nan
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.suspect_decisions(time, vout, low, 1.325)

@@ -60,7 +60,7 @@ def test_regulation(run, capsys, converter, monkeypatch, bare, binary):
     expected = measure.regulation(record.time, record.vout, record.vin, record.ivin, record.phase,
                                   record.low, 5e-6, 1e-9, 0.5e-6)
     assert list(figures) == ["vout_mean", "ripple_pp", "efficiency", "changes_per_decision",
-                             "changes", "decisions"]
+                             "changes", "decisions", "suspect_decisions", "cycles"]
     for name, value in expected.items():
         assert figures[name] == [pytest.approx(value, rel=1e-6)]
 
@@ -84,13 +84,28 @@ def test_regulation_needs_load_current(run, capsys, converter):
     assert "SIGNOFF_ILOAD" in err
 
 
-def test_regulation_settle_default_leaves_too_few_cycles(run, capsys, converter, monkeypatch):
-    monkeypatch.delenv("SIGNOFF_SETTLE_US")
+def test_regulation_needs_a_steady_decision(run, capsys, converter, monkeypatch):
     monkeypatch.setenv("SIGNOFF_ILOAD", "5u")
+    monkeypatch.setenv("SIGNOFF_STROBE_US", "20")
     write_raw(run / "regulation.raw", converter_vectors(converter(IDLE[:4], CURRENTS[:4])))
     code, _, out, err = call("regulation", capsys)
     assert (code, out) == (1, "")
-    assert "0 whole cycles after 20 us" in err
+    assert "after a high one" in err
+
+
+def test_regulation_counts_suspect_decisions(run, capsys, converter, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_ILOAD", "5u")
+    record = converter(IDLE, CURRENTS, drift=0.01)
+    write_raw(run / "regulation.raw", converter_vectors(record))
+
+    # Decisions fall at 1.30 to 1.36 V before B-to-A changes and at 1.31 to 1.36 V before A-to-B ones
+    code, figures, _, err = call("regulation", capsys)
+    assert code == 0, err
+    assert figures["suspect_decisions"] == [8]
+    monkeypatch.setenv("SIGNOFF_OFFSET_3SIGMA", "0.035")
+    code, figures, _, err = call("regulation", capsys)
+    assert code == 0, err
+    assert figures["suspect_decisions"] == [6]
 
 
 def test_settle_time_in_plain_microseconds(run, capsys, converter, monkeypatch):

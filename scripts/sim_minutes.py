@@ -1,0 +1,44 @@
+"""Simulation minutes per bench, from the run folders that signoff leaves"""
+
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+
+def run_seconds(folder):
+    """Time from the deck being written to the log's last line."""
+    deck, log = folder / "run.sp", folder / "run.log"
+    if not (deck.is_file() and log.is_file()):
+        raise SystemExit(f"sim_minutes: {folder} has no run.sp or run.log")
+    return log.stat().st_mtime - deck.stat().st_mtime
+
+
+def main(argv):
+    if not argv:
+        print("usage: python3 scripts/sim_minutes.py SPEC_FOLDER [SPEC_FOLDER ...]", file=sys.stderr)
+        return 2
+
+    # Add up every run of every bench
+    totals = defaultdict(lambda: [0, 0.0])
+    for spec in map(Path, argv):
+        runs = sorted(spec.glob("*/*/run.sp"))
+        if not runs:
+            print(f"sim_minutes: no runs under {spec}", file=sys.stderr)
+            return 1
+        for deck in runs:
+            bench = f"{spec.parent.name}/{deck.parent.parent.name}"
+            totals[bench][0] += 1
+            totals[bench][1] += run_seconds(deck.parent)
+
+    # Print the table
+    print("| Configuration and bench | Runs | Simulation minutes |")
+    print("|---|---|---|")
+    for bench, (runs, seconds) in sorted(totals.items()):
+        print(f"| {bench} | {runs} | {seconds / 60:.1f} |")
+    total = sum(seconds for _, seconds in totals.values())
+    print(f"| all | {sum(runs for runs, _ in totals.values())} | {total / 60:.1f} |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
