@@ -14,15 +14,27 @@ setup:
 test: setup
 	$(PYTHON) -m pytest -v tests
 
+# Run every configuration at once, each line marked with its name, because the
+# drawn core's checks would otherwise leave most cores idle
 signoff: setup
+	@mkdir -p build
 	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  rm -f build/$$name.status; \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
-	@echo "== simulation minutes, run by run"
-	@$(PYTHON) scripts/sim_minutes.py build/signoff/*/spec
-	@echo "== open items (signoff/pending)"
-	@cat signoff/pending
+	  ( signoff run $$config; echo $$? > build/$$name.status ) 2>&1 | sed -u "s/^/$$name: /" & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  code=$$(cat build/$$name.status 2>/dev/null || echo missing); \
+	  echo "== $$config exited with $$code"; \
+	  [ "$$code" = 0 ] || status=1; \
+	done; \
+	echo "== simulation minutes, run by run"; \
+	$(PYTHON) scripts/sim_minutes.py build/signoff/*/spec || status=1; \
+	echo "== open items (signoff/pending)"; \
+	cat signoff/pending; \
+	exit $$status
 
 check: test signoff
 

@@ -31,12 +31,9 @@ save i(vvin) v(vout) v(xdut.ph) v(xdut.low)
 * 0.75 us after the previous change (the first strobe is at 1 us). A no-load cycle moves two
 * packets of about (VIN - 2 VOUT) Cfly/(Cfly + Cout) = 14 pC on about 150 nA, so it lasts
 * about 190 us.
-let span = 0
 let limit = 500e-6
-let wanted = 2
 let previous = 0.5e-6
 let steady = 0
-let since = 0
 let changes = 0
 let finished = 0
 stop when v(xdut.ph) < 0.65
@@ -48,7 +45,6 @@ while finished = 0
   if steady = 0
     if now - previous > 0.75e-6
       let steady = changes
-      let since = now
     end
   end
   let previous = now
@@ -57,12 +53,8 @@ while finished = 0
     let finished = 1
   end
   if steady > 0
-    if changes = steady + wanted
-      if now - since < span
-        let wanted = wanted + 2
-      else
-        let finished = 1
-      end
+    if changes = steady + 2
+      let finished = 1
     end
   end
   if finished = 0

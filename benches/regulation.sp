@@ -34,21 +34,13 @@ set num_threads=1
 option method=gear
 save v(vin) i(vvin) v(vout) v(xdut.ph) v(xdut.low)
 
-* stop at every phase change until the record holds whole cycles after a steady one
+* stop at every phase change until the record holds one whole cycle after a steady one
 * A phase change is steady when its strobe follows one that decided high, so more than
-* 0.75 us after the previous change (the first strobe is at 1 us). At light load one cycle
-* lasts up to about 70 us. Heavy loads take whole cycles over at least 3 us, because a cycle
-* can be as short as 1 us there.
-let span = 3e-6
-let limit = 40e-6
-if iload < 2e-6
-  let span = 0
-  let limit = 200e-6
-end
-let wanted = 2
+* 0.75 us after the previous change (the first strobe is at 1 us). A cycle lasts about 70 us
+* at 0.5 uA and 3.6 V.
+let limit = 200e-6
 let previous = 0.5e-6
 let steady = 0
-let since = 0
 let changes = 0
 let finished = 0
 stop when v(xdut.ph) < 0.65
@@ -60,7 +52,6 @@ while finished = 0
   if steady = 0
     if now - previous > 0.75e-6
       let steady = changes
-      let since = now
     end
   end
   let previous = now
@@ -69,12 +60,8 @@ while finished = 0
     let finished = 1
   end
   if steady > 0
-    if changes = steady + wanted
-      if now - since < span
-        let wanted = wanted + 2
-      else
-        let finished = 1
-      end
+    if changes = steady + 2
+      let finished = 1
     end
   end
   if finished = 0
