@@ -97,3 +97,40 @@ A second reading of the plan, again by hand, gave four more cases.
      - serious
      - The stress bench runs three records: the ramp at 0.5 uA from rest, the ramp at 0.5 uA with the toggle preset to phase B, and the ramp at 10 uA, each followed by a load step. It reports the largest voltage over all three.
      - stress row at slow_cold and fast_hot
+
+A review of the first whole circuit, by simulation and by reading the landed design, gave five more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - CI took 73 minutes on 8 cores and about 530 minutes of simulation, most of it in 36 light-load regulation runs of 180 us each. On a 2-core machine it would not end within CI's limit.
+     - serious
+     - The regulation and quiescent testbenches start at the steady state of their own operating point and stop one whole cycle after the first steady phase change. All testbenches run at reltol = 3e-4 with a 50 ns maximum step and save only what they measure. The stress and startup records are shorter, and the two configurations run side by side.
+     - ``.ci/run``, which prints its time and the simulation minutes of every testbench; the regulation rows hold every run to one phase change per low decision and no suspect decision
+   * - 16
+     - Row 3 had no figure, because the 420 us no-load record held a single B-to-A transition.
+     - serious
+     - The quiescent testbench starts at the end of a phase B just above the trip point and stops one whole cycle after the first steady phase change, between two like transitions.
+     - iq and iq_stretch rows
+   * - 17
+     - The driven cascode is static for most of every phase. G1C returns to its tap with a time constant of about 1 us while a phase lasts 1.5 us to 120 us, and the S1 rail-side device carries most of the stack's resistance, so stack_ron read 1.2 %.
+     - serious (stretch)
+     - The stack_ron testbench reports the reduction during a charge packet and after a 20 us hold, and takes the smaller. The bound that the 1.98 V rule allows for each stack, and the attempt to reach it, are in the stack on-resistance notes.
+     - stack_ron row (stretch)
+   * - 18
+     - The block testbenches named the kit by an absolute path and ran at one fixed corner each, so they failed where the kit lies elsewhere and could not serve the crossings.
+     - minor
+     - They run through ``signoff sim`` with a configuration of their own, outside CI's loop over the sign-off configurations.
+     - ``make blocks`` and ``make crossings``
+   * - 19
+     - Device comments in the netlists used three markers.
+     - minor
+     - Every device's reason stands beside it after ``$``, and a ``*`` line above a group is a label.
+     - the netlists under ``spice/``

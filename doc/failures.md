@@ -45,6 +45,7 @@ With the default tolerances, the comparator latch and the phase toggle jumped to
 Such a flip gave a low decision with VOUT up to 14 mV above VREF, and 5 of 15 decisions in a 27 us record at fast_hot were suspect.
 The charge moved on these femtofarad nodes lies below the default charge tolerance of 10 fC, so the truncation-error check accepted the jump.
 Every bench now runs with reltol = 1e-4 and chgtol = 1e-15, which left no suspect decision in the same record, at 1.5 times the run time.
+reltol was later raised to 3e-4 to save CI time (see "Latches flipped again at reltol 1e-3").
 
 ## Load step ran away in the stress testbench
 
@@ -62,10 +63,25 @@ The precharge divider is simulated as two devices instead of thirteen units, and
 
 The first full run (quiescent testbench, typical, schematic) ended with no figure for the quiescent rows, because its 420 us record held only one B-to-A transition.
 At no load one phase change follows about 120 us after the previous one, so a whole cycle lasts about 240 us, and the first phase A after READY delivered a 20 mV packet that delayed the first decision.
-Over the one whole cycle between the record's two A-to-B transitions the VIN current averages 112 nA (read by hand from the same record).
-The row stays open until the record is lengthened or starts in phase B, which costs about 10 more minutes of CI time.
+The quiescent testbench now starts at the end of a phase B with VOUT 2 mV above the trip point and stops one whole cycle after the first steady phase change.
+Its first run (typical, schematic) ended at 239 us and gave 107.4 nA.
 
 ## Stack on-resistance reduction fell
 
 The stack_ron testbench (typical, schematic) gave 8.7 % before the S1 restore resistors were removed and the tap capacitors were enlarged, and 1.2 % in the full run after those changes.
 The cause has not been found yet. The row is a stretch goal and gates nothing.
+
+## Latches flipped again at reltol 1e-3
+
+To shorten CI, the regulation testbench was run with reltol = 1e-3 and chgtol = 1e-15 (typical, 3.6 V, 0.5 uA, schematic).
+In a 20 us record, 4 of 6 low decisions came with VOUT 13 to 130 mV above VREF, the toggle changed phase twice per decision, and in a 120 us record VOUT climbed to 1.54 V.
+At reltol = 5e-4 one of three runs at the same point (typical, 3.6 V, 0.5 uA, plain and two mismatch samples) gave two phase changes for one decision.
+reltol = 3e-4 gave one change per decision and no suspect decision in every run tried: three 40 us records at 0.5 uA and 3.6 V (typical, slow_cold, fast_hot), seven runs at fast_hot, 3.0 V, 10 uA (plain and six samples) and three at typical, 3.6 V, 0.5 uA.
+Every testbench now runs at reltol = 3e-4, and the regulation rows hold each run to one phase change per low decision and no low decision above VREF plus 25 mV.
+
+## Regulation records of fixed length
+
+A regulation run recorded 50 us, or 180 us below 2 uA, and measured whole cycles after 20 us, because it started from VOUT alone and needed the taps, Cfly and the gates to settle.
+At about 1.6 s of CPU per CLK edge, the 36 light-load runs took 10 minutes each.
+The regulation and quiescent testbenches now start at the end of a phase B (CT = VOUT, CB = 0, READY latched, the rest from the operating point), and stop one whole cycle after the first phase change whose strobe follows a high decision.
+A light-load run at typical, 3.6 V, 0.5 uA now ends at 63 us (schematic).
