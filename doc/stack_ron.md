@@ -1,9 +1,5 @@
 # Stack on-resistance
 
-This page covers the stretch row on stack on-resistance (the specification, Stretch rows): the driven S1 stack must have at least 15 % less on-resistance than the same stack with a static cascode bias, at typical, on the schematic.
-
-## S1 cascode gate
-
 The S1 stack (VIN to CT) is a 20/0.15 rail-side pfet and a 16/0.15 cascode pfet. The rail-side gate G1 is coupled from the D1 driver and held by its restore pair, so it sits about 1.27 V below VIN for the whole of phase A. The cascode gate G1C is coupled from D1 through XCC1C and tied to the B1 tap (0.57 VIN) through XCS1C.
 
 G1C has no resistor to its tap. A transmission gate (XN1T and XP1T, driven by the S3 gate G3 and its restore node G3X) connects G1C to B1 while S3 is closed. G1C therefore sits at B1 in phase B. When D1 falls at the start of phase A, G1C steps about 0.32 V below B1 and stays there for the whole phase, however long PFM holds it. The capacitor XCV1C from VIN gives G1C the same capacitive ratio to VIN as the tap, so a held gate follows 0.57 VIN when VIN moves during phase A, as it does in the start-up ramp. Until READY, XPH1C holds G1C at B1.
@@ -28,7 +24,7 @@ If either stack carries less than 100 uA in any window, the testbench prints an 
 
 ## Results
 
-All figures below come from the stack_ron testbench on the schematic netlist.
+The stretch row on stack on-resistance (the specification, Stretch rows) asks for at least 15 % less resistance than the static stack, at typical. All figures below come from the stack_ron testbench on the schematic netlist.
 
 | S1 cascode gate | Corner | Packet, driven / static | Held, driven / static | reduction_packet | reduction_held | reduction |
 |---|---|---|---|---|---|---|
@@ -39,7 +35,7 @@ All figures below come from the stack_ron testbench on the schematic netlist.
 
 The row is stated at typical alone. The peak packet current of the driven stack is 688 uA at typical.
 
-With a resistor to B1 the held figure is small, because G1C returns to B1 within a few microseconds. The 1.9 % that remains comes from the driven stack's own tap, which sags by 20 mV when D1 falls and recovers over hundreds of microseconds.
+With a resistor to B1 the held figure is small, because G1C returns to B1 within a few microseconds. The 1.9 % that remains comes from the driven stack's own tap, which sags by 20 mV when D1 falls and has not recovered 20 us later.
 
 ## Bound from the 1.98 V rule
 
