@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup test signoff check blocks clean
+.PHONY: all setup test signoff check blocks crossings startup-mismatch clean
 
 all: signoff
 
@@ -24,14 +24,26 @@ signoff: setup
 
 check: test signoff
 
-# Block testbenches outside CI, each at the corner written in its deck
+# Block testbenches outside CI
+# Their configuration lies outside signoff/ to keep it out of the CI loop.
+BLOCKS := benches/blocks/blocks.toml
+CROSSINGS := slow_cold_high,fast_hot_low,slow_rc_low,fast_rc_high
+STARTUP_JOBS ?= 3
+
+# Run each block testbench at its usual corner
 blocks:
-	@mkdir -p build/blocks
-	@for deck in benches/blocks/*.sp; do \
-	  echo "== $$deck"; \
-	  ngspice -b $$deck > build/blocks/$$(basename $$deck .sp).log 2>&1 || exit 1; \
-	  grep -E '^[a-z_0-9]+ += ' build/blocks/$$(basename $$deck .sp).log; \
-	done
+	signoff sim $(BLOCKS) precharge_tb comparator_tb control_tb --corner typical -j 2 --out build/blocks/typical
+	signoff sim $(BLOCKS) core_tb --corner slow_cold -j 1 --out build/blocks/slow_cold
+
+# Run the shortest bench of each block at the crossings
+crossings:
+	signoff sim $(BLOCKS) precharge_tb comparator_tb control_tb core_tb --corner $(CROSSINGS) -j 2 --out build/crossings
+	@cat build/crossings/spec/table.md
+
+# Run start-up at 10 uA with six mismatch samples at each sign-off corner
+startup-mismatch:
+	signoff sim $(BLOCKS) startup -j $(STARTUP_JOBS) --out build/startup-mismatch
+	@cat build/startup-mismatch/spec/table.md
 
 clean:
 	rm -rf build

@@ -1,6 +1,4 @@
 * comparator block testbench
-.lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt_mm
-.temp 27
 .param supply=1.3
 .include spice/comparator.spice
 
@@ -17,9 +15,6 @@ RREF REFSRC VREF 100k
 CLOAD LOW 0 3f
 
 X1 VOUT VREF STROBE LOW 0 comparator
-
-* tighten the tolerance because the default of 1e-3 lets the latch decide against a few mV
-.option reltol=1e-4
 
 .control
 set num_threads=1
@@ -109,6 +104,8 @@ echo "comparator_offset_mv = $&offset_mv"
 setplot const
 let offsets = vector(8)
 let k = 0
+* switch mismatch on here, because the models are loaded with it off
+alterparam MC_MM_SWITCH=1
 alterparam mismatch_factor=1
 foreach seed $seeds
   destroy all

@@ -1,6 +1,4 @@
 * control path testbench
-.lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt
-.temp 27
 .param supply=1.3
 .include spice/comparator.spice
 .include spice/pfm.spice
@@ -36,9 +34,6 @@ CL1B ON1B 0 10f
 CL2B ON2B 0 10f
 CL3B ON3B 0 10f
 CL4B ON4B 0 10f
-
-* tighten the tolerance because the default of 1e-3 lets the latch decide against a few mV
-.option reltol=1e-4
 
 .control
 set num_threads=1

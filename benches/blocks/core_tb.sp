@@ -1,14 +1,10 @@
 * core and bias taps testbench
-* slow_cold devices (ss, 0 C) at VIN 3.0 V; the ss section carries nominal resistors and capacitors
-
-.lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" ss
-.temp 0
 .include "spice/power_stage.spice"
 .include "spice/gate_drive.spice"
 .include "spice/bias.spice"
 .include "spice/core.spice"
 
-.param vin=3.0 vo=1.24
+.param vin={vdd} vo=1.24
 
 * VIN ramp from 0 in 50 us, READY at 60 us
 Vvin vin 0 pwl(0 0 50u {vin})
@@ -38,7 +34,7 @@ XC vin vout 0 ct cb on1 on2 on3 on4 on1b on3b on4b b1 b2 b3 b4 rdyh nrdyh core
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4 chgtol=1e-15
+option method=gear
 tran 1n 80u 0 5n uic
 
 * tap lag behind the resistive ratio during the ramp

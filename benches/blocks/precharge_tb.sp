@@ -1,11 +1,9 @@
 * precharge block testbench
 
-.lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt
-.temp 27
 .include "spice/precharge.spice"
 
 * corner supply: ramp target and held level
-.param vramp=3.6 vhold=3.3
+.param vramp={vdd} vhold={vdd}
 
 * ramp at 10 uA
 * Every load fades out below 50 mV so that VOUT starts at 0 V in the operating point.
@@ -83,6 +81,9 @@ let isource_low = -1e30
 let vref_held = -1e30
 let ready_hold = -1e30
 
+* count figures that could not be measured, in place of printing them
+let missing = 0
+
 echo "precharge_tb: ramp at 10 uA"
 meas tran t_release when v(x1.reset)=0.5 fall=1
 if t_release > 0
@@ -90,7 +91,7 @@ if t_release > 0
   meas tran vin_at_release find v(vin1) at=t_release
   echo "vin_at_release = $&vin_at_release"
 else
-  echo "vin_at_release = failed"
+  let missing = missing + 1
 end
 meas tran t_ready1 when v(ready1)=0.6 rise=1
 meas tran t_vin2v0 when v(vin1)=2.0 rise=1
@@ -100,7 +101,7 @@ if t_ready1 > 0
   meas tran vout_at_ready_10u find v(vout1) at=t_ready1
   echo "vout_at_ready_10u = $&vout_at_ready_10u"
 else
-  echo "vout_at_ready_10u = failed"
+  let missing = missing + 1
 end
 if t_vout1v0 > t_vin2v0
   let ramp = (time ge t_vin2v0) * (time le t_vout1v0)
@@ -109,8 +110,8 @@ if t_vout1v0 > t_vin2v0
   let t_vout_1v0_us = 1e6 * t_vout1v0
   echo "t_vout_1v0_us = $&t_vout_1v0_us"
 else
-  echo "isource_min_ramp_ua = failed"
-  echo "t_vout_1v0_us = failed"
+  let missing = missing + 1
+  let missing = missing + 1
 end
 let vout_max_10u = vecmax(v(vout1))
 echo "vout_max_10u = $&vout_max_10u"
@@ -124,7 +125,7 @@ if t_ready2 > 0
   meas tran vout_at_ready_0u5 find v(vout2) at=t_ready2
   echo "vout_at_ready_0u5 = $&vout_at_ready_0u5"
 else
-  echo "vout_at_ready_0u5 = failed"
+  let missing = missing + 1
 end
 let vout_max_0u5 = vecmax(v(vout2))
 echo "vout_max_0u5 = $&vout_max_0u5"
@@ -160,7 +161,7 @@ if t_ready4 > t_ramp4
   echo "vout_at_second_ready = $&vout_at_second_ready"
 else
   let wrong_state = wrong_state + 1
-  echo "vout_at_second_ready = failed"
+  let missing = missing + 1
 end
 echo "rdyh_nrdyh_wrong_state = $&wrong_state"
 
@@ -183,12 +184,13 @@ if ready_hold > 1.0
   let vref_drop_mv = 1000 * (1.3 - vref_held)
   echo "vref_drop_mv = $&vref_drop_mv"
 else
-  echo "isource_1v25_na = failed"
-  echo "iq_vin_na = failed"
-  echo "ivout_1v30_na = failed"
-  echo "isource_0v95_ua = failed"
-  echo "vref_drop_mv = failed"
+  let missing = missing + 1
+  let missing = missing + 1
+  let missing = missing + 1
+  let missing = missing + 1
+  let missing = missing + 1
 end
+echo "precharge_missing_figures = $&missing"
 .endc
 
 .end
