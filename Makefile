@@ -28,16 +28,17 @@ check: test signoff
 # Their configuration lies outside signoff/ to keep it out of the CI loop.
 BLOCKS := benches/blocks/blocks.toml
 CROSSINGS := slow_cold_high,fast_hot_low,slow_rc_low,fast_rc_high
+JOBS ?= 2
 STARTUP_JOBS ?= 3
 
 # Run each block testbench at its usual corner
 blocks:
-	signoff sim $(BLOCKS) precharge_tb comparator_tb control_tb --corner typical -j 2 --out build/blocks/typical
-	signoff sim $(BLOCKS) core_tb --corner slow_cold -j 1 --out build/blocks/slow_cold
+	signoff sim $(BLOCKS) precharge_tb comparator_tb control_tb --corner typical -j $(JOBS) --out build/blocks/typical
+	signoff sim $(BLOCKS) core_tb --corner slow_cold_typical_rc -j 1 --out build/blocks/slow_cold_typical_rc
 
 # Run the shortest bench of each block at the crossings
 crossings:
-	signoff sim $(BLOCKS) precharge_tb comparator_tb control_tb core_tb --corner $(CROSSINGS) -j 2 --out build/crossings
+	signoff sim $(BLOCKS) precharge_tb comparator_tb control_tb core_tb --corner $(CROSSINGS) -j $(JOBS) --out build/crossings
 	@cat build/crossings/spec/table.md
 
 # Run start-up at 10 uA with six mismatch samples at each sign-off corner

@@ -37,11 +37,11 @@ set num_threads=1
 option method=gear
 tran 1n 80u 0 5n uic
 
-* tap lag behind the resistive ratio during the ramp
-let lag1 = 0.57*v(vin) - v(b1)
-let lag3 = 0.76*v(vin) - v(b3)
-let lag2 = 0.15*v(vin) - v(b2)
-let lag4 = 0.25*v(vin) - v(b4)
+* tap error against the resistive ratio during the ramp, either sign
+let lag1 = abs(0.57*v(vin) - v(b1))
+let lag3 = abs(0.76*v(vin) - v(b3))
+let lag2 = abs(0.15*v(vin) - v(b2))
+let lag4 = abs(0.25*v(vin) - v(b4))
 meas tran tap_lag_b1 max lag1 from=5u to=50u
 meas tran tap_lag_b3 max lag3 from=5u to=50u
 meas tran tap_lag_b2 max lag2 from=5u to=50u
