@@ -38,13 +38,13 @@ blocks:
 
 # Run the shortest bench of each block at the crossings
 crossings:
-	signoff sim $(BLOCKS) precharge_tb comparator_tb control_tb core_tb --corner $(CROSSINGS) -j $(JOBS) --out build/crossings
-	@cat build/crossings/spec/table.md
+	signoff sim $(BLOCKS) precharge_tb comparator_tb control_tb core_tb --corner $(CROSSINGS) -j $(JOBS) --out build/crossings; \
+	  status=$$?; cat build/crossings/spec/table.md; exit $$status
 
 # Run start-up at 10 uA with six mismatch samples at each sign-off corner
 startup-mismatch:
-	signoff sim $(BLOCKS) startup -j $(STARTUP_JOBS) --out build/startup-mismatch
-	@cat build/startup-mismatch/spec/table.md
+	signoff sim $(BLOCKS) startup -j $(STARTUP_JOBS) --out build/startup-mismatch; \
+	  status=$$?; cat build/startup-mismatch/spec/table.md; exit $$status
 
 clean:
 	rm -rf build

@@ -36,6 +36,7 @@ XC vin vout 0 ct cb on1 on2 on3 on4 on1b on3b on4b b1 b2 b3 b4 rdyh nrdyh core
 set num_threads=1
 option method=gear
 tran 1n 80u 0 5n uic
+write stress.raw
 
 * tap error against the resistive ratio during the ramp, either sign
 let lag1 = abs(0.57*v(vin) - v(b1))
