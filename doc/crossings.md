@@ -45,7 +45,7 @@ In fast_rc_high the fast devices meet the most resistance and capacitance at the
 ## Crossing results
 
 Every figure below comes from one run of `make crossings` on the schematic netlists, with the block testbench named in each row.
-Every row was met, so no block was changed.
+Every row was met, so no block was changed, and the netlists are those of the sign-off configuration.
 
 | Block | Figure (testbench) | Limit | slow_cold_high | fast_hot_low | slow_rc_low | fast_rc_high |
 |---|---|---|---|---|---|---|
@@ -87,6 +87,21 @@ The stress row is simulated at slow_cold and fast_hot only, so the whole-circuit
 
 The startup bench ramps VIN from 0 to 3.6 V in 50 us with a 10 uA load and measures the time from the start of the ramp until VOUT stays within 1.24 to 1.36 V.
 `make startup-mismatch` runs it with six fixed-seed mismatch samples at each sign-off corner, 18 runs in all, on the schematic netlists with `reltol=1e-4 chgtol=1e-15`, `method=gear` and a 20 ns step limit.
-Each run takes 13 to 17 CPU minutes.
 The row limit is 200 us at every corner and sample.
+
+| Sample (seed) | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| 1 | 48.05 us | 58.56 us | 46.02 us |
+| 2 | 52.55 us | 68.57 us | 46.02 us |
+| 3 | 49.53 us | 61.07 us | 46.03 us |
+| 4 | 49.55 us | 61.55 us | 46.03 us |
+| 5 | 49.04 us | 60.05 us | 46.03 us |
+| 6 | 49.53 us | 59.54 us | 46.03 us |
+| held 200 us | every sample | every sample | every sample |
+
+The typical samples come from `make startup-mismatch`, which was stopped once they were done.
+The slow_cold and fast_hot samples come from `signoff sim benches/blocks/blocks.toml startup --corner slow_cold,fast_hot -j 3` on the same netlists, so that three simulations could run at once.
+Both invocations draw sample k with seed k, as one run of the target does.
+Every sample held the limit. The latest was sample 2 at slow_cold, at 68.57 us.
+The 12 runs at slow_cold and fast_hot took 12,257 CPU seconds in all, about 17 CPU minutes a run, and each run of all 18 took 16 to 20 minutes of wall time on a shared machine.
 
