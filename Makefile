@@ -47,7 +47,7 @@ STARTUP_JOBS ?= 3
 
 # Run each block testbench at its usual corner
 blocks:
-	signoff sim $(BLOCKS) precharge_tb comparator_tb control_tb --corner typical -j $(JOBS) --out build/blocks/typical
+	signoff sim $(BLOCKS) precharge_tb comparator_tb control_tb stack_dc_tb --corner typical -j $(JOBS) --out build/blocks/typical
 	signoff sim $(BLOCKS) core_tb --corner slow_cold_typical_rc -j 1 --out build/blocks/slow_cold_typical_rc
 
 # Run the shortest bench of each block at the crossings

@@ -1,10 +1,7 @@
 * stack on-resistance against cascode gate level
 * typical devices at VIN 3.3 V, each stack with 0.1 V across it
 
-.lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt
-.temp 27
-
-.param vin=3.3 vo=1.3 drop=0.1
+.param vin={vdd} vo=1.3 drop=0.1
 
 Vvin vin 0 {vin}
 Vvout vout 0 {vo}

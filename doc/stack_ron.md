@@ -41,18 +41,18 @@ With a resistor to B1 the held figure is small, because G1C returns to B1 within
 
 The cascode swing can lower only the cascode's part of the stack resistance. The largest reduction that the 1.98 V rule of the specification allows is reached when the cascode gate sits at the edge of its on-state window while the rail-side gate keeps its own on level. The table gives that bound for each stack at VIN 3.3 V and VOUT 1.3 V, against a static stack whose cascode gate sits on the same tap.
 
-The figures come from DC operating points of each stack with 0.1 V across it, at typical and 27 C (stack DC testbench, `make blocks`). The rail-side on levels were read from the stack_ron testbench at typical (G1 at 2.03 V, G3 at 2.58 V). The on-state window of each cascode gate is taken as follows: S1 at least VIN - 1.98 V (1.32 V), S3 at most VOUT + 1.98 V (3.28 V), S2 and S4 within 1.98 V of CB at the 0.35 V excursion that the architecture allows (architecture, Operation), so S2 at least -0.33 V and S4 at most 1.63 V.
+The figures come from DC operating points of each stack with 0.1 V across it, at typical and 27 C (stack_dc_tb through the block configuration, `make blocks`, schematic). The rail-side on levels were read from the stack_ron testbench at typical (G1 at 2.03 V, G3 at 2.58 V). The on-state window of each cascode gate is taken as follows: S1 at least VIN - 1.98 V (1.32 V), S3 at most VOUT + 1.98 V (3.28 V), S2 and S4 within 1.98 V of CB at the 0.35 V excursion that the architecture allows (architecture, Operation), so S2 at least -0.33 V and S4 at most 1.63 V.
 
 | Stack | Rail-side drive | Cascode gate at tap | Stack at tap | Cascode share | Gate at limit | Stack at limit | Bound at 3.3 V | Bound that also meets 3.6 V |
 |---|---|---|---|---|---|---|---|---|
-| S1 | 1.27 V | 1.881 V (0.57 VIN) | 638 Ohm | 51 % | 1.32 V | 512 Ohm | 19.8 % | 17.7 % |
-| S2 | 1.30 V | 0.495 V (0.15 VIN) | 2901 Ohm | 95 % | -0.33 V | 249 Ohm | 91.4 % | 91.4 % |
+| S1 | 1.27 V | 1.881 V (0.57 VIN) | 655 Ohm | 51 % | 1.32 V | 525 Ohm | 19.9 % | 17.8 % |
+| S2 | 1.30 V | 0.495 V (0.15 VIN) | 2880 Ohm | 95 % | -0.33 V | 254 Ohm | 91.2 % | 91.2 % |
 | S3 | 1.28 V | 2.508 V (0.76 VIN) | 550 Ohm | 56 % | 3.28 V | 400 Ohm | 27.3 % | 24.6 % |
-| S4 | 1.30 V | 0.825 V (0.25 VIN) | 960 Ohm | 88 % | 1.63 V | 206 Ohm | 78.5 % | 78.5 % |
+| S4 | 1.30 V | 0.825 V (0.25 VIN) | 1072 Ohm | 89 % | 1.63 V | 210 Ohm | 80.4 % | 80.4 % |
 
 The taps are ratiometric and the swing is set by VOUT, so a gate network that meets 1.98 V at VIN 3.6 V reaches less at 3.3 V. The last column applies this to S1 (gate at least 1.449 V) and S3 (gate at most 3.052 V). For S2 and S4 the window at 3.3 V already binds.
 
-Every bound lies above 15 %. In S1 and S3 the cascode carries about half of the stack resistance, so the bound is about 18 to 27 %. In S2 and S4 the cascode gate sits close to its threshold at the tap (0.8 V between gate and source), so the cascode carries most of the resistance and the swing does most of the work. The S2 stack measures 2.9 kOhm with its cascode gate at the tap alone, which is more than four times the S1 stack. After a long hold in phase A the S2 gate has returned to its tap, so S2 then has more resistance than S1.
+Every bound lies above 15 %. In S1 and S3 the cascode carries about half of the stack resistance, so the bound is about 18 to 27 %. In S2 and S4 the cascode gate sits close to its threshold at the tap (0.8 V between gate and source), so the cascode carries most of the resistance and the swing does most of the work. The S2 stack measures 2.88 kOhm with its cascode gate at the tap alone, which is more than four times the S1 stack. After a long hold in phase A the S2 gate has returned to its tap, so S2 then has more resistance than S1.
 
 ## Attempt 1: S1 cascode gate held through phase A
 
