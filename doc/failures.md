@@ -69,7 +69,10 @@ Its first run (typical, schematic) ended at 239 us and gave 107.4 nA.
 ## Stack on-resistance reduction fell
 
 The stack_ron testbench (typical, schematic) gave 8.7 % before the S1 restore resistors were removed and the tap capacitors were enlarged, and 1.2 % in the full run after those changes.
-The cause has not been found yet. The row is a stretch goal and gates nothing.
+The testbench started from uic with RDYH tied to VIN, so the holds of the S1 restore pair never acted. Without the restore resistors G1X rose only from 0.2 V to 0.7 V in 9 us, and S1 stayed open in both stacks until about 10 us.
+The first of the three averaging windows (9.05 to 9.45 us) saw 2.0 V across each stack at no current, and the testbench added the three windows before dividing, so both stacks read about 6 kOhm.
+With the restore resistors and the present tap capacitors the same testbench gave 9.78 %, so the tap capacitors did not cause the fall.
+The testbench now holds the restore pairs for the first microsecond, starts from an operating point, measures a real charge packet and a 20 us hold, and prints no figure when a stack carries less than 100 uA in a measurement window.
 
 ## Latches flipped again at reltol 1e-3
 

@@ -2,9 +2,7 @@
 
 The S1 stack (VIN to CT) is a 20/0.15 rail-side pfet and a 16/0.15 cascode pfet. The rail-side gate G1 is coupled from the D1 driver and held by its restore pair, so it sits about 1.27 V below VIN for the whole of phase A. The cascode gate G1C is coupled from D1 through XCC1C and tied to the B1 tap (0.57 VIN) through XCS1C.
 
-G1C has no resistor to its tap. A transmission gate (XN1T and XP1T, driven by the S3 gate G3 and its restore node G3X) connects G1C to B1 while S3 is closed. G1C therefore sits at B1 in phase B. When D1 falls at the start of phase A, G1C steps about 0.32 V below B1 and stays there for the whole phase, however long PFM holds it. The capacitor XCV1C from VIN gives G1C the same capacitive ratio to VIN as the tap, so a held gate follows 0.57 VIN when VIN moves during phase A, as it does in the start-up ramp. Until READY, XPH1C holds G1C at B1.
-
-The S2, S3 and S4 cascode gates keep their 2 MOhm res_xhigh_po to their taps. They return to their taps within a few microseconds of a phase change.
+G1C also has a 2 MOhm res_xhigh_po (XR1C) to B1, so it returns to its tap within a few microseconds of each phase change. The S2, S3 and S4 cascode gates have the same network to their taps.
 
 ## Testbench
 
@@ -85,6 +83,8 @@ At fast_hot the S1 cascode gate now stays at its on level for the whole of a hel
 In the third record of the slow_cold stress run (full load during the ramp) the S1 cascode sees at most 1.805 V and the new transmission gate devices at most 1.54 V (XP1T, gate to drain). Every phase change in the regulation runs followed exactly one low decision.
 
 With the change the stack_ron row is met at typical on the schematic (16.9 % against 15 %), and every binding row that was rerun is met. The vout_mean row with mismatch, the iq rows, the typical and fast_hot regulation and startup runs, and the core block testbench were not rerun with the change.
+
+The change is not in the design yet. The core was drawn and extracted from the gate drive with XR1C, and the change adds four devices and a fourth deep n-well to it. It also replaces the resistor-biased cascode gate of the architecture with a switched one, which calls for the same review as any architecture change. Until both are done, the stack_ron row in CI reads the design as drawn, near 2 %, and 16.9 % stays the best figure of the row.
 
 ## Why the earlier figure fell from 8.7 % to 1.2 %
 
