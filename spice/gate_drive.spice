@@ -63,16 +63,4 @@ XCC4C G4 G4C sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
 XCS4C G4C B4 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XR4C G4C B4 GND sky130_fd_pr__res_xhigh_po w=0.35 l=294
 
-* estimated wire loads
-CWD1 D1 GND 10f
-CWD1X D1X GND 10f
-CWD3 D3 GND 5f
-CWD3X D3X GND 5f
-CWG1 G1 GND 10f
-CWG1X G1X GND 5f
-CWG3 G3 GND 5f
-CWG3X G3X GND 5f
-CWG2 G2 GND 10f
-CWG4 G4 GND 5f
-
 .ends gate_drive

@@ -20,7 +20,6 @@ XN4B CB G4C M4 M4 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.
 
 * flying capacitor, bottom plate on CB
 XCF CT CB sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 m=16 $ 16 units of 1.25 pF
-CWCB CB GND 150f $ metal3 bottom plate to substrate, which the kit does not model
 
 * park CT at VIN/2 and CB at GND before READY
 XPCT PCTH RDYH VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2.04 ps=2.04
@@ -28,12 +27,5 @@ XRCTH PCTH CT GND sky130_fd_pr__res_xhigh_po w=0.35 l=147 $ 1 MOhm, ratiometric 
 XRCTL CT PCTL GND sky130_fd_pr__res_xhigh_po w=0.35 l=147 $ 1 MOhm
 XNCT PCTL NRDYH GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2.04 ps=2.04
 XNCB CB NRDYH GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* estimated wire loads
-CWCT CT GND 20f
-CWM1 M1 GND 15f
-CWM2 M2 GND 15f
-CWM3 M3 GND 10f
-CWM4 M4 GND 10f
 
 .ends power_stage
