@@ -253,19 +253,20 @@ PITCH = 1.0
 track_y = {net: CHANNEL + i * PITCH for i, net in enumerate(TRACKS)}
 CAP_ROW = CHANNEL + len(TRACKS) * PITCH + 3.0
 
-# Capacitor row: (instance, cell, top plate, bottom plate)
+# Capacitor row: (instance, cell, top plate, bottom plate), each coupling pair with a capacitor
+# on either side
 x = 0.0
 for name, cell_name, top_net, bottom_net in [
+    ("XCS1C", "mim_13p99", "G1C", "B1"),
     ("XCC1", "mim_27p24", "D1", "G1"),
     ("XCC1X", "mim_27p24", "D1X", "G1X"),
     ("XCC1C", "mim_8p36", "D1", "G1C"),
-    ("XCS1C", "mim_13p99", "G1C", "B1"),
     ("XCC2C", "mim_15p18", "G2", "G2C"),
     ("XCS2C", "mim_19p85", "G2C", "B2"),
+    ("XCS3C", "mim_8p51", "G3C", "B3"),
     ("XCC3", "mim_15p66", "D3", "G3"),
     ("XCC3X", "mim_15p66", "D3X", "G3X"),
     ("XCC3C", "mim_5p33", "D3", "G3C"),
-    ("XCS3C", "mim_8p51", "G3C", "B3"),
     ("XCC4C", "mim_7p6", "G4", "G4C"),
     ("XCS4C", "mim_9p85", "G4C", "B4"),
 ]:
