@@ -13,12 +13,14 @@ LAYERS = {
     "via3": (70, 44), "m4": (71, 20), "m3label": (70, 5), "diff": (65, 20),
 }
 
+# Start the top cell
 layout = db.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("core")
 layer = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
 
 
+# Drawing helpers
 def snap(value):
     return round(value / 0.005) * 0.005
 
@@ -61,6 +63,12 @@ def cut_row(name, x1, x2, y, size, pitch):
 
 # Read the PDK device cells written by Magic
 cells = {}
+instances = {}
+
+# Every net has one metal3 track in the channel above the device row. Devices reach it on
+# metal2 risers and capacitors on metal4 drops, so wires of two nets never cross on one layer.
+risers = []
+drops = []
 
 
 def device_cell(name):
@@ -74,12 +82,7 @@ def shapes_of(cell, name):
     return [shape.dbbox() for shape in cell.shapes(layer[name]).each()]
 
 
-instances = {}
-risers = []     # (net, x, y) climbing on metal2 to the channel
-drops = []      # (net, x, y, width) descending on metal4 to the channel
-
-
-def place(name, cell_name, x_left, y_top, nets):
+def place(name, cell_name, x_left, y_top):
     cell = device_cell(cell_name)
     box = cell.dbbox()
     dx, dy = snap(x_left - box.left), snap(y_top - box.top)
@@ -89,7 +92,7 @@ def place(name, cell_name, x_left, y_top, nets):
 
 
 def mosfet(name, cell_name, x_left, y_top, even, odd, gate, body):
-    cell, dx, dy = place(name, cell_name, x_left, y_top, None)
+    cell, dx, dy = place(name, cell_name, x_left, y_top)
     box = instances[name]
     diff = shapes_of(cell, "diff")[0]
     metal = [b.moved(dx, dy) for b in shapes_of(cell, "m1")]
@@ -100,7 +103,7 @@ def mosfet(name, cell_name, x_left, y_top, even, odd, gate, body):
     gates_top = [b for b in metal if b.bottom > diff.top and b is not ring]
     gates_bottom = [b for b in metal if b.top < diff.bottom]
 
-    # Source and drain strips rise to the channel
+    # Raise the source and drain strips
     for i, strip in enumerate(strips):
         x, y = strip.center().x, diff.center().y
         via("via1", x, y)
@@ -124,18 +127,18 @@ def mosfet(name, cell_name, x_left, y_top, even, odd, gate, body):
 
 
 def resistor(name, cell_name, x_left, y_top, first, last):
-    cell, dx, dy = place(name, cell_name, x_left, y_top, None)
+    cell, dx, dy = place(name, cell_name, x_left, y_top)
     pads = [b.moved(dx, dy) for b in shapes_of(cell, "m1")]
     upper = sorted((b for b in pads if b.center().y > dy), key=lambda b: b.center().x)
     lower = sorted((b for b in pads if b.center().y < dy), key=lambda b: b.center().x)
 
-    # Join segments alternately at the bottom and top ends
+    # Join the segments alternately at their bottom and top ends
     for i in range(len(upper) - 1):
         pair = (lower if i % 2 == 0 else upper)[i:i + 2]
         y = pair[0].bottom + 0.2 if i % 2 == 0 else pair[0].top - 0.2
         hline("m1", y, pair[0].left, pair[1].right, 0.4)
 
-    # Bring both ends up
+    # Raise both ends
     for pad, net in ((upper[0], first), (upper[-1], last)):
         x, y = pad.center().x, pad.center().y
         via("via1", x, y)
@@ -145,7 +148,7 @@ def resistor(name, cell_name, x_left, y_top, first, last):
 
 def capacitor(name, cell_name, x_left, y_bottom, top_net=None, bottom_net=None):
     cell = device_cell(cell_name)
-    cell, dx, dy = place(name, cell_name, x_left, y_bottom + cell.dbbox().height(), None)
+    cell, dx, dy = place(name, cell_name, x_left, y_bottom + cell.dbbox().height())
     plates = sorted((b.moved(dx, dy) for b in shapes_of(cell, "m4")), key=lambda b: b.width())
     strip, plate = plates[0], plates[-1]
     if top_net:
@@ -155,6 +158,7 @@ def capacitor(name, cell_name, x_left, y_bottom, top_net=None, bottom_net=None):
 
 
 def deep_nwell(names):
+    # Draw the deep n-well and its n-well ring around the devices
     hole = db.DBox()
     for name in names:
         hole += instances[name]
@@ -227,11 +231,13 @@ row = [
 ]
 WELLS = [["XN3A", "XNR3", "XNR3X"], ["XN3B"], ["XN4B"]]
 
+# Place the transistors and their deep n-wells
 x = 0.0
 for space, name, cell_name, even, odd, gate, body in row:
     x = mosfet(name, cell_name, x + space, ROW_TOP, even, odd, gate, body).right
 for names in WELLS:
     deep_nwell(names)
+print(f"core: placed {len(row)} transistors and {len(WELLS)} deep n-wells")
 
 # Gate bias and park resistors, straight segments in series
 for name, cell_name, first, last in [
@@ -243,6 +249,7 @@ for name, cell_name, first, last in [
     ("XRCTL", "res_24p5x6", "CT", "PCTL"),
 ]:
     x = resistor(name, cell_name, x + 4, ROW_TOP, first, last).right
+print("core: placed 6 resistors")
 
 # Channel: one metal3 track a net, in this order from the bottom
 TRACKS = ["GND", "VOUT", "VIN", "ON1", "ON1B", "ON2", "ON3", "ON3B", "ON4B", "RDYH", "NRDYH",
@@ -275,6 +282,7 @@ for name, cell_name, top_net, bottom_net in [
 # Flying capacitor: 4 x 4 units, each column strapped on metal4 down to CT and CB
 ends = {net: [-4.0] for net in TRACKS}
 x += 4
+
 for column in range(4):
     for unit in range(4):
         box, plate, strip = capacitor(f"XCF{column}{unit}", "mim_24p85", x, CAP_ROW + unit * 26.5)
@@ -286,6 +294,7 @@ for column in range(4):
     ends["CT"].append(plate.center().x + 1.2)
     ends["CB"].append(strip.center().x)
     x = box.right + 1.5
+print(f"core: placed {len(drops) // 2} capacitors and 16 flying capacitor units")
 
 # Draw the risers, the drops and the tracks, and label the ports
 PORTS = "VIN VOUT GND CT CB ON1 ON2 ON3 ON4 ON1B ON3B ON4B B1 B2 B3 B4 RDYH NRDYH".split()
