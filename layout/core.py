@@ -66,9 +66,11 @@ cells = {}
 instances = {}
 
 # Every net has one metal3 track in the channel above the device row. Devices reach it on
-# metal2 risers and capacitors on metal4 drops, so wires of two nets never cross on one layer.
+# metal2 risers, capacitors on metal4 drops and resistors on metal4 climbs left of the devices,
+# so wires of two nets never cross on one layer.
 risers = []
 drops = []
+climbs = []
 
 
 def device_cell(name):
@@ -126,23 +128,31 @@ def mosfet(name, cell_name, x_left, y_top, even, odd, gate, body):
     return box
 
 
-def resistor(name, cell_name, x_left, y_top, first, last):
-    cell, dx, dy = place(name, cell_name, x_left, y_top)
-    pads = [b.moved(dx, dy) for b in shapes_of(cell, "m1")]
-    upper = sorted((b for b in pads if b.center().y > dy), key=lambda b: b.center().x)
-    lower = sorted((b for b in pads if b.center().y < dy), key=lambda b: b.center().x)
+def resistor(name, cell_name, x_left, y_top, first, last, lifts):
+    # Lay the segments along x, both ends on the left
+    cell = device_cell(cell_name)
+    turn = db.DTrans(db.DTrans.R90, 0, 0)
+    box = cell.dbbox().transformed(turn)
+    shift = db.DTrans(snap(x_left - box.left), snap(y_top - box.top))
+    top.insert(db.DCellInstArray(cell.cell_index(), shift * turn))
+    instances[name] = box.transformed(shift)
+    pads = [b.transformed(shift * turn) for b in shapes_of(cell, "m1")]
+    middle = instances[name].center().x
+    left = sorted((b for b in pads if b.center().x < middle), key=lambda b: b.center().y)
+    right = sorted((b for b in pads if b.center().x > middle), key=lambda b: b.center().y)
 
-    # Join the segments alternately at their bottom and top ends
-    for i in range(len(upper) - 1):
-        pair = (lower if i % 2 == 0 else upper)[i:i + 2]
-        y = pair[0].bottom + 0.2 if i % 2 == 0 else pair[0].top - 0.2
-        hline("m1", y, pair[0].left, pair[1].right, 0.4)
+    # Join the two segments at their right ends
+    rect("m1", right[0].right - 0.4, right[0].bottom, right[1].right, right[1].top)
 
-    # Raise both ends
-    for pad, net in ((upper[0], first), (upper[-1], last)):
-        x, y = pad.center().x, pad.center().y
-        via("via1", x, y)
-        risers.append((net, x, y))
+    # Take both ends left on metal2 and up on metal4
+    for pad, net, x in zip(left, (first, last), lifts):
+        y = pad.center().y
+        via("via1", pad.center().x, y)
+        hline("m2", y, x - 0.14, pad.center().x, 0.28)
+        via("via2", x, y)
+        via("via3", x, y)
+        rect("m3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+        climbs.append((net, x, y))
     return instances[name]
 
 
@@ -239,16 +249,17 @@ for names in WELLS:
     deep_nwell(names)
 print(f"core: placed {len(row)} transistors and {len(WELLS)} deep n-wells")
 
-# Gate bias and park resistors, straight segments in series
-for name, cell_name, first, last in [
-    ("XR1C", "res_24p5x12", "G1C", "B1"),
-    ("XR2C", "res_24p5x12", "G2C", "B2"),
-    ("XR3C", "res_24p5x12", "G3C", "B3"),
-    ("XR4C", "res_24p5x12", "G4C", "B4"),
-    ("XRCTH", "res_24p5x6", "PCTH", "CT"),
-    ("XRCTL", "res_24p5x6", "CT", "PCTL"),
-]:
-    x = resistor(name, cell_name, x + 4, ROW_TOP, first, last).right
+# Place the gate bias and park resistors below the transistors, straight segments in series
+y = min(box.bottom for box in instances.values()) - 6.0
+for k, (name, cell_name, first, last) in enumerate([
+    ("XR1C", "res_147x2", "G1C", "B1"),
+    ("XR2C", "res_147x2", "G2C", "B2"),
+    ("XR3C", "res_147x2", "G3C", "B3"),
+    ("XR4C", "res_147x2", "G4C", "B4"),
+    ("XRCTH", "res_73p5x2", "PCTH", "CT"),
+    ("XRCTL", "res_73p5x2", "CT", "PCTL"),
+]):
+    y = resistor(name, cell_name, -6.0, y, first, last, (-8.0 - 2 * k, -9.0 - 2 * k)).bottom - 2.0
 print("core: placed 6 resistors")
 
 # Channel: one metal3 track a net, in this order from the bottom
@@ -304,6 +315,10 @@ for net, x, y in risers:
     ends[net].append(x)
 for net, x, y, width in drops:
     vline("m4", x, track_y[net] - 0.2, y, width)
+    via("via3", x, track_y[net])
+    ends[net].append(x)
+for net, x, y in climbs:
+    vline("m4", x, y, track_y[net] + 0.2, 0.4)
     via("via3", x, track_y[net])
     ends[net].append(x)
 for net, xs in ends.items():
