@@ -1,10 +1,12 @@
 # halver build and sign-off
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup test signoff check blocks crossings startup-mismatch clean
+.PHONY: all setup test signoff check blocks crossings startup-mismatch layout layout-png clean
 
 all: signoff
 
@@ -16,7 +18,7 @@ test: setup
 
 # Run every configuration at once, each line marked with its name, because the
 # drawn core's checks would otherwise leave most cores idle
-signoff: setup
+signoff: setup layout
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -59,6 +61,23 @@ crossings:
 startup-mismatch:
 	signoff sim $(BLOCKS) startup -j $(STARTUP_JOBS) --out build/startup-mismatch; \
 	  status=$$?; cat build/startup-mismatch/spec/table.md; exit $$status
+
+# Core layout: the PDK's device cells from Magic, placed and wired by layout/core.py
+layout: build/gds/core.gds
+
+build/cells/.done: layout/cells.tcl
+	@mkdir -p build/cells
+	$(MAGIC) layout/cells.tcl > build/cells/magic.log 2>&1 || { tail -n 20 build/cells/magic.log; exit 1; }
+	@grep '^cells:' build/cells/magic.log
+	@touch $@
+
+build/gds/core.gds: layout/core.py build/cells/.done
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/core.py $@
+
+# Picture of the core for the README, committed
+layout-png: build/gds/core.gds
+	klayout -zz -r layout/png.py
 
 clean:
 	rm -rf build
