@@ -45,7 +45,7 @@ With the default tolerances, the comparator latch and the phase toggle jumped to
 Such a flip gave a low decision with VOUT up to 14 mV above VREF, and 5 of 15 decisions in a 27 us record at fast_hot were suspect.
 The charge moved on these femtofarad nodes lies below the default charge tolerance of 10 fC, so the truncation-error check accepted the jump.
 Every bench now runs with reltol = 1e-4 and chgtol = 1e-15, which left no suspect decision in the same record, at 1.5 times the run time.
-reltol was later raised to 3e-4 to save CI time (see "Latches flipped again at reltol 1e-3").
+Higher reltol was tried later to save CI time and failed (see "Latches flipped again above reltol 1e-4").
 
 ## Load step ran away in the stress testbench
 
@@ -74,13 +74,14 @@ The first of the three averaging windows (9.05 to 9.45 us) saw 2.0 V across each
 With the restore resistors and the present tap capacitors the same testbench gave 9.78 %, so the tap capacitors did not cause the fall.
 The testbench now holds the restore pairs for the first microsecond, starts from an operating point, measures a real charge packet and a 20 us hold, and prints no figure when a stack carries less than 100 uA in a measurement window.
 
-## Latches flipped again at reltol 1e-3
+## Latches flipped again above reltol 1e-4
 
 To shorten CI, the regulation testbench was run with reltol = 1e-3 and chgtol = 1e-15 (typical, 3.6 V, 0.5 uA, schematic).
 In a 20 us record, 4 of 6 low decisions came with VOUT 13 to 130 mV above VREF, the toggle changed phase twice per decision, and in a 120 us record VOUT climbed to 1.54 V.
-At reltol = 5e-4 one of three runs at the same point (typical, 3.6 V, 0.5 uA, plain and two mismatch samples) gave two phase changes for one decision.
-reltol = 3e-4 gave one change per decision and no suspect decision in every run tried: three 40 us records at 0.5 uA and 3.6 V (typical, slow_cold, fast_hot), seven runs at fast_hot, 3.0 V, 10 uA (plain and six samples) and three at typical, 3.6 V, 0.5 uA.
-Every testbench now runs at reltol = 3e-4, and the regulation rows hold each run to one phase change per low decision and no low decision above VREF plus 25 mV.
+At reltol = 5e-4 one of three runs at the same point (plain and two mismatch samples) gave two phase changes for one decision.
+reltol = 3e-4 gave one change per decision and no suspect decision in 16 runs on the schematic, at 27 % less CPU than 1e-4 on a 24 us record (typical, 3.6 V, 10 uA).
+In the first whole CI run with the extracted core it failed twice, though. At slow_cold, 3.0 V, 0.5 uA, mismatch sample 4, PH rose and fell again within 8 ns with no low decision, 2.4 us into a phase A, so the record stopped on a false cycle and VIN appeared to take energy in the window. The stress run at slow_cold stopped with "timestep too small" at 112.5 us in its second record.
+The same regulation point at reltol = 1e-4 (slow_cold, 3.0 V, 0.5 uA, plain and six samples, extracted core) gave one change per decision and no suspect decision in every run, so every testbench is back at reltol = 1e-4.
 
 ## Regulation records of fixed length
 
