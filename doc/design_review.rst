@@ -49,7 +49,7 @@ The last column names the bench or run that shows the fix in this project.
      - The bias taps lag the 72 mV/us ramp by 0.23 to 0.43 V at slow_cold because of the divider's Thevenin resistance and the resistor's own capacitance, and the S3 cascode then holds 2.07 V.
      - serious
      - The taps have MIM capacitors across every section, sized so that the capacitive division, with the gate networks that load each tap, equals the resistive one. The taps then follow the ramp without the resistive time constant.
-     - stress row at slow_cold; core block testbench, where the taps stay within 43 mV of their ratio during the ramp and sag by at most 37 mV per phase change at ss, 0 C, 3.0 V
+     - stress row at slow_cold; core block testbench, where the taps stay within 49 mV of their ratio during the ramp and step by at most 37 mV per phase change at ss, 0 C, 3.0 V and at the four crossings (``doc/crossings.md``)
    * - 8
      - The model left out gate-drive energy, bias current and strobe and clock energy, about 1.3 uW together, so its efficiency was 7.9 points above the transistors'.
      - serious

@@ -33,28 +33,83 @@ Regulation is pulse-frequency: a StrongARM comparator is strobed at each edge of
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a fresh clone (`signoff run signoff/halver.toml`, 73.7 minutes on 8 cores).
-All of them are simulated on the schematic netlist with estimated wire loads, because the core is not drawn yet.
-Mismatch rows use six fixed-seed samples at each corner.
+Every figure below comes from one run of `.ci/run` in a fresh clone (42.3 minutes on 8 cores).
+In every row the core (power stage and gate drive) is simulated from its extracted layout and the other blocks from their schematics, with their estimated wire loads. signoff labels such a mixed netlist "schematic".
+Row 2 is also judged in `signoff/core.toml`, whose only row it is. Mismatch rows use six fixed-seed samples at each corner.
 
-| Row | Limit | Figure | Bench, corner, netlist | Status |
-|---|---|---|---|---|
-| function_typical, VOUT mean at 3.3 V, 5 uA | 1.24 to 1.36 V | 1.3030 V | regulation, typical, schematic | met |
-| function, VOUT mean at 3.3 V, 5 uA | 1.24 to 1.36 V | 1.3020 to 1.3039 V | regulation, three corners, schematic | met |
-| vout_mean (row 1), 0.5 and 10 uA, 3.0 and 3.6 V, mismatch | 1.24 to 1.36 V | 1.2981 to 1.3168 V | regulation, three corners, 72 runs, schematic | met |
-| efficiency (row 2), 5 uA, 3.3 V | at least 55 % | 69.5 % (worst, fast_hot) | regulation, three corners, schematic | met on the schematic; the extracted core is open |
-| iq (row 3), no load, 3.3 V | at most 400 nA | not measured | quiescent, typical, schematic | open: the record held one B-to-A transition only |
-| stress (row 4), 3.6 V, start-up and load step | at most 1.98 V | 1.843 V (S3 cascode, gate to source) | stress, slow_cold and fast_hot, schematic | met |
-| startup (row 5), 50 us ramp to 3.6 V, 10 uA | at most 200 us | 61.0 us (worst, slow_cold) | startup, three corners, schematic | met |
-| ripple (row 6), 10 uA, 3.6 V | at most 40 mV | 24.5 mV (worst of typical and slow_cold) | regulation, three corners, schematic | met |
-| stack_ron (stretch) | at least 15 % | 1.2 % | stack_ron, typical, schematic | missed (stretch) |
-| iq_stretch (stretch) | at most 200 nA | not measured | quiescent, typical, schematic | open (stretch) |
-| model_efficiency | at most 3 points | no model yet | none | open |
+| Row | Limit | Figure | Margin | Bench, corner, netlist | Status |
+|---|---|---|---|---|---|
+| function_typical, VOUT mean at 3.3 V, 5 uA | 1.24 to 1.36 V | 1.3031 V | 57 mV | regulation, typical, extracted core | met |
+| function, VOUT mean at 3.3 V, 5 uA | 1.24 to 1.36 V | 1.3017 to 1.3042 V | 56 mV | regulation, three corners, extracted core | met |
+| vout_mean (row 1), 0.5 and 10 uA, 3.0 and 3.6 V, mismatch | 1.24 to 1.36 V | 1.2972 to 1.3169 V | 43 mV | regulation, three corners, 72 runs, extracted core | met |
+| efficiency (row 2), 5 uA, 3.3 V | at least 55 % | 66.0 % (fast_hot), 69.1 % (typical), 69.6 % (slow_cold) | 11.0 points | regulation, three corners, extracted core | met |
+| efficiency (row 2), core configuration | at least 55 % | 66.5 % (fast_hot), 69.6 % (typical), 70.1 % (slow_cold) | 11.5 points | regulation in `signoff/core.toml`, extracted core | met, SIGNOFF PASS |
+| iq (row 3), no load, 3.3 V | at most 400 nA | 110.4 nA | 290 nA | quiescent, typical, extracted core | met |
+| stress (row 4), 3.6 V, start-up and load step | at most 1.98 V | 1.825 V (S3 cascode, gate to source, slow_cold); 1.766 V (S1 cascode, gate to source, fast_hot) | 155 mV | stress, slow_cold and fast_hot, extracted core | met |
+| startup (row 5), 50 us ramp to 3.6 V, 10 uA | at most 200 us | 61.7 us (slow_cold), 49.1 us (typical), 46.0 us (fast_hot) | 138 us | startup, three corners, extracted core | met |
+| ripple (row 6), 10 uA, 3.6 V | at most 40 mV | 23.9 mV (slow_cold) | 16 mV | regulation, three corners, extracted core | met |
+| one phase change per low decision | exactly 1 | 1 in all 72 runs | | regulation, three corners, mismatch, extracted core | met |
+| low decisions more than 25 mV above VREF | none | 0 in all 72 runs | | regulation, three corners, mismatch, extracted core | met |
+| stack_ron (stretch) | at least 15 % | 1.9 % (18.2 % during the packet, 1.9 % after a 20 us hold) | | stack_ron, typical, schematic | missed (stretch) |
+| iq_stretch (stretch) | at most 200 nA | 110.4 nA | 90 nA | quiescent, typical, extracted core | met |
+| model_efficiency | at most 3 points | no model yet | | none | open |
 
-Over the one whole no-load cycle that the quiescent record does hold (between its two A-to-B transitions), the VIN current averages 112 nA.
-That figure was read from the same run's record by hand and is not a sign-off figure.
-Every regulation run gave exactly one phase change per low decision.
+The core passes DRC with no error in the kit's KLayout deck and in Magic, and netgen matches it to its schematic (50 devices, 18 ports).
+The layout fault is caught by LVS.
 The open items, with their reasons, are listed in `signoff/pending`.
+
+The block testbenches were also run once at the crossings of the supply, temperature and passive ranges, and the startup testbench with six mismatch samples at each corner, outside CI. Every block met every budget there, and the worst start-up took 68.6 us (slow_cold, sample 2, schematic). `doc/crossings.md` has both tables.
+
+## CI time
+
+`.ci/run` took 42.3 minutes on 8 cores, and its simulations ran 239.8 minutes, added run by run.
+Both are over the 30 minutes and 200 simulation minutes that CI aims at, and on a 2-core machine the run would take about two hours. This is listed as open.
+
+| Configuration and bench | Runs | Simulation minutes |
+|---|---|---|
+| core/regulation | 3 | 3.4 |
+| halver/quiescent | 1 | 15.2 |
+| halver/regulation | 78 | 148.0 |
+| halver/stack_ron | 1 | 0.4 |
+| halver/startup | 3 | 27.8 |
+| halver/stress | 2 | 44.9 |
+| all | 88 | 239.8 |
+
+signoff starts the quiescent, stress and startup runs after the last regulation run, so the two stress runs (22 minutes each) add their whole length to the wall time.
+Each lever below was measured alone on one testbench at one corner, on a machine shared with other simulations.
+
+| Lever | Testbench, corner, netlist | Before | After |
+|---|---|---|---|
+| start at the steady state of the operating point, stop one whole cycle after the first steady phase change | regulation, typical, 3.6 V, 0.5 uA, schematic | 180 us record | 63 us record |
+| the same | regulation, 10 uA, the CI run, extracted core | 50 us record | 5 to 10 us record |
+| the same | quiescent, typical, schematic | 420 us record, no figure | 239 us record, 107.4 nA |
+| save only the vectors that the measurement reads | regulation, typical, 3.6 V, 10 uA, 12 us, schematic | 61.6 s | 56.9 s |
+| maximum step 50 ns in place of 20 ns | the same | 56.9 s | 52.2 s |
+| reltol 3e-4 in place of 1e-4 | regulation, typical, 3.6 V, 10 uA, 24 us, schematic | 97 s, 16,052 time points | 71 s, 11,016 time points, dropped because the toggle glitched on the extracted core |
+| reltol 1e-3 | regulation, typical, 3.6 V, 0.5 uA, 20 us, schematic | 49 s | 31 s, dropped because the latches flipped |
+| startup stops at 130 us once VOUT has stayed in its window since 80 us | startup, slow_cold, schematic | 250 us record | 130 us record |
+
+## Core layout
+
+The core (power stage and gate drive) is drawn by `layout/core.py`, one klayout.db script that places and wires the PDK's own device cells, which `layout/cells.tcl` has Magic's SKY130 device generators write to `build/cells/`.
+The core measures 367.9 um by 188.5 um (69,358 um2, `core.area_um2` of `signoff run signoff/core.toml`).
+
+![Core layout](doc/core_layout.png)
+
+The transistors stand in one row, with the S3 stack, its restore pair and the S4 cascode in three deep n-wells whose rings are tied to VIN. Only GND taps the substrate.
+The MIM capacitors stand in a row above, with the 4 x 4 array of the flying capacitor at its right end, bottom plates on CB.
+Between the two rows runs a channel with one metal3 track for each net. Transistors reach their tracks on metal2 and capacitors on metal4, so two nets never cross on one layer.
+Each gate-bias and park res_xhigh_po is two straight segments in series below the transistors, which LVS merges into the single device of the schematic.
+The coupling capacitors of each restore pair (XCC1 with XCC1X, XCC3 with XCC3X) stand side by side with the same orientation, as do the restore-pair transistors.
+
+| Command | Does |
+|---|---|
+| `make layout` | writes the device cells and `build/gds/core.gds` |
+| `make layout-png` | draws `doc/core_layout.png` from the GDS with `klayout -zz -r layout/png.py` |
+| `signoff extract signoff/core.toml` | matches the layout against the schematic and writes `build/extracted/core.spice` |
+| `signoff run signoff/core.toml` | DRC (KLayout deck and Magic), LVS (netgen) and row 2 on the extracted core |
+
+The layout fault in `signoff/core.toml` leaves the deep n-well out under the S4 cascode, and LVS must catch it.
 
 ## Design notes
 
@@ -68,6 +123,7 @@ The four switches and their drives are as follows.
 | S4 CB-GND | nfet 10/0.15, nfet 10/0.15 | driven directly from VOUT | tap B4 (0.25 VIN), about 0.45 V of swing |
 
 Each cascode gate has a coupling capacitor from its driver, a capacitor of at least ten times its gate capacitance to its tap, and a 2 MOhm res_xhigh_po to the tap.
+The gate therefore returns to its tap within a few microseconds of a phase change, so the stack_ron stretch row reads about 2 % after a 20 us hold. A gate network that holds the S1 cascode level through a long phase met that row on the schematic (16.9 %) but is not in the drawn core yet (see the stack on-resistance notes in `doc/stack_ron.md`).
 The bias taps come from one 100 MOhm res_xhigh_po string with a MIM capacitor across each section, sized so that the capacitive division, with the gate networks that load each tap, equals the resistive one.
 The bottom stacks have less than half the on-resistance of the top stacks (S1 986 Ohm, S2 441 Ohm, S3 598 Ohm, S4 275 Ohm at slow_cold, from a DC run of each stack at its on levels, schematic).
 
@@ -78,30 +134,43 @@ The precharge compares VOUT with an 11/13 tap of VREF. The same decision sets RE
 NMOS devices whose source sits on VOUT or on a stack mid node (S3, the S4 cascode, the S3 restore pair) are drawn with their own p-well in a deep n-well.
 Series NMOS inside the logic gates and the comparator keep their body at GND.
 
-Every testbench runs with reltol = 1e-4 and chgtol = 1e-15. At the defaults the comparator latch and the phase toggle jumped to their other state within one accepted time step (see the design failures).
+Every testbench runs with reltol = 1e-4 and chgtol = 1e-15. At the defaults, and at reltol = 3e-4 or above, the comparator latch and the phase toggle jumped to their other state within one accepted time step (see the design failures).
+The regulation rows therefore also hold every run to one phase change per low decision and to no low decision taken with VOUT more than 25 mV (the comparator's 3-sigma offset budget) above VREF.
 
 ## Running it
 
-You need the sign-off command `signoff` on the PATH, ngspice 45 and the SKY130 PDK under `$PDK_ROOT`.
+You need the sign-off command `signoff` on the PATH, ngspice 45, Magic, netgen, KLayout with its Python module under `$PYTHON_EXE`, and the SKY130 PDK under `$PDK_ROOT`.
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 Two commands set up and run everything on a fresh machine:
 
 ```
-make signoff     # install the Python packages, then run signoff on every configuration in signoff/
+make signoff     # install the Python packages, draw the core, then run signoff on every configuration in signoff/
 make check       # the tests: pytest on the measurement code, then the same sign-off run
 ```
 
-`bash .ci/run` runs `make check`. A whole run takes about 75 minutes on 8 cores, most of it in the 72 mismatch runs of the regulation testbench.
+`bash .ci/run` runs `make check` and prints its time.
+The two configurations run side by side, and each line of their output starts with the configuration's name.
+
+These targets run outside CI:
+
+| Command | Does |
+|---|---|
+| `make blocks` | each block testbench at its usual corner, through `benches/blocks/blocks.toml` |
+| `make crossings` | the shortest testbench of each block at the four crossings of the ranges |
+| `make startup-mismatch` | the startup testbench at 10 uA with six mismatch samples at each corner (about 5 CPU hours) |
+| `make layout-png` | the layout picture in `doc/` |
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `spice/` | one subcircuit a block: power_stage, gate_drive, bias, precharge, comparator, pfm, nonoverlap, and the levels core and halver |
+| `layout/` | the klayout.db script of the core, the Magic script that writes the PDK's device cells, the picture script |
 | `benches/` | the ngspice testbenches that signoff runs (regulation, quiescent, startup, stress, stack_ron) |
-| `benches/blocks/` | block testbenches run by `make blocks`, outside CI |
-| `halver/` | measurement code called after each testbench (efficiency, ripple, settling, terminal stress) |
-| `tests/` | pytest cases for the measurement code; `tests/cases/` holds their inputs |
-| `signoff/` | the sign-off configuration, the locked limits and the list of open items |
-| `doc/` | design review, design failures |
+| `benches/blocks/` | block testbenches and their configuration, outside CI |
+| `halver/` | measurement code called after each testbench (efficiency, ripple, settling, terminal stress, decision counts) |
+| `scripts/` | setup and the table of simulation minutes |
+| `tests/` | pytest cases for the measurement code; `tests/cases/` holds their inputs, `tests/faults/` the planted layout fault |
+| `signoff/` | the sign-off configurations, the locked limits and the list of open items |
+| `doc/` | design review, design failures, crossings, stack on-resistance notes, layout picture |
