@@ -89,3 +89,8 @@ A regulation run recorded 50 us, or 180 us below 2 uA, and measured whole cycles
 At about 1.6 s of CPU per CLK edge, the 36 light-load runs took 10 minutes each.
 The regulation and quiescent testbenches now start at the end of a phase B (CT = VOUT, CB = 0, READY latched, the rest from the operating point), and stop one whole cycle after the first phase change whose strobe follows a high decision.
 A light-load run at typical, 3.6 V, 0.5 uA now ends at 63 us (schematic).
+
+## Extracted core slow to simulate
+
+The first drawing of the core split each long res_xhigh_po into 24.5 um segments, 60 in all, and the extracted core then simulated about 2.6 times slower than its schematic, because every res_xhigh_po instance is slow in ngspice.
+Each gate-bias and park resistor is now two straight segments (12 in all), and the first 8 us of the regulation testbench at typical take 36.9 s on the extracted core against 28.5 s on the schematic.
