@@ -17,14 +17,18 @@ test: setup
 	$(PYTHON) -m pytest -v tests
 
 # Run every configuration at once, each line marked with its name, because the
-# drawn core's checks would otherwise leave most cores idle
+# drawn core's checks would otherwise leave most cores idle. The core's few runs
+# take one core, so that the halver runs keep the others.
+ONE_CORE := core
+
 signoff: setup layout
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  rm -f build/$$name.status; \
 	  echo "== signoff run $$config"; \
-	  ( signoff run $$config; echo $$? > build/$$name.status ) 2>&1 | sed -u "s/^/$$name: /" & \
+	  jobs=""; case " $(ONE_CORE) " in *" $$name "*) jobs="-j 1";; esac; \
+	  ( signoff run $$config $$jobs; echo $$? > build/$$name.status ) 2>&1 | sed -u "s/^/$$name: /" & \
 	done; wait
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -32,7 +36,7 @@ signoff: setup layout
 	  echo "== $$config exited with $$code"; \
 	  [ "$$code" = 0 ] || status=1; \
 	done; \
-	echo "== simulation minutes, run by run"; \
+	echo "== simulation CPU minutes, from each run's log"; \
 	$(PYTHON) scripts/sim_minutes.py build/signoff/*/spec || status=1; \
 	echo "== open items (signoff/pending)"; \
 	cat signoff/pending; \

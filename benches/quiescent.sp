@@ -71,6 +71,8 @@ end
 let tail = now + 0.2e-6
 stop when time > tail
 resume
+* report the CPU time of the transient
+rusage time
 echo "quiescent: $&changes phase changes, steady from change $&steady, record ends at $&tail s"
 
 let ph = v(xdut.ph)

@@ -58,6 +58,7 @@ Cls cts 0 20f
 set num_threads=1
 option method=gear
 tran 1n 29.1u 0 2n
+rusage time
 
 let dropd = v(vind) - v(ctd)
 let drops = v(vins) - v(cts)

@@ -37,6 +37,8 @@ delete all
 if settled = 0
   resume
 end
+* report the CPU time of the transient
+rusage time
 let last = time[length(time) - 1]
 echo "startup: record ends at $&last s"
 write startup.raw v(vin) v(vout) v(xdut.ready) v(xdut.ph)

@@ -15,9 +15,11 @@ Rclk clksrc clk 1k
 Cout vout 0 1n
 
 * load step from the start-up load to the other one and back
-* the sink saturates above 0.1 V, as a transistor sink does
-* the last point is far out, because pwl() in a B source extrapolates its last slope
-Bload vout 0 i=min(1,max(0,v(vout)/0.1))*pwl(time, 0, {ifirst}, 100u, {ifirst}, 100.1u, {isecond}, 120u, {isecond}, 120.1u, {ifirst}, 1, {ifirst})
+* The steps come once start-up is over (VOUT settles within 62 us at 10 uA). At light load
+* 40 us follow the last step, which holds the first packet after a long hold.
+* The sink saturates above 0.1 V, as a transistor sink does. The last point is far out,
+* because pwl() in a B source extrapolates its last slope.
+Bload vout 0 i=min(1,max(0,v(vout)/0.1))*pwl(time, 0, {ifirst}, 65u, {ifirst}, 65.1u, {isecond}, 80u, {isecond}, 80.1u, {ifirst}, 1, {ifirst})
 
 Xdut vin vout vref clk 0 halver
 
@@ -28,24 +30,27 @@ Xdut vin vout vref clk 0 halver
 set num_threads=1
 option method=gear
 
-* light load, toggle from rest
-tran 1n 150u 0 50n uic
+* light load, toggle from rest, through start-up and both steps
+tran 1n 120u 0 50n uic
+rusage time
 write stress.raw all
 
-* light load, toggle preset to phase B
+* light load, toggle preset to phase B, through start-up and the first step
 alterparam vout0=0.6
 alterparam ph0=0.6
 reset
-tran 1n 150u 0 50n uic
+tran 1n 70u 0 50n uic
+rusage time
 write stress_2.raw all
 
-* full load during the ramp
+* full load during the ramp, through start-up and the first step
 alterparam vout0=0
 alterparam ph0=0
 alterparam ifirst=10u
 alterparam isecond=0.5u
 reset
-tran 1n 150u 0 50n uic
+tran 1n 75u 0 50n uic
+rusage time
 write stress_3.raw all
 .endc
 .end

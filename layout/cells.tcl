@@ -34,8 +34,8 @@ foreach side {24.85 27.24 8.36 13.99 15.66 5.33 8.51 15.18 19.85 7.6 9.85} {
     write_device mim_[string map {. p} $side] sky130_fd_pr__cap_mim_m3_1 [list w $side l $side]
 }
 
-# Two straight res_xhigh_po segments each, joined in series by the core script
-write_device res_147x2 sky130_fd_pr__res_xhigh_po_0p35 {w 0.35 l 147 nx 2 guard 0}
-write_device res_73p5x2 sky130_fd_pr__res_xhigh_po_0p35 {w 0.35 l 73.5 nx 2 guard 0}
+# One straight res_xhigh_po segment each
+write_device res_294 sky130_fd_pr__res_xhigh_po_0p35 {w 0.35 l 294 nx 1 guard 0}
+write_device res_147 sky130_fd_pr__res_xhigh_po_0p35 {w 0.35 l 147 nx 1 guard 0}
 
 quit -noprompt

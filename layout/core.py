@@ -48,6 +48,7 @@ VIAS = {
 
 def via(name, x, y):
     cut, lower, upper, below, above = VIAS[name]
+    x, y = snap(x), snap(y)
     rect(name, x - cut / 2, y - cut / 2, x + cut / 2, y + cut / 2)
     rect(below, x - lower[0] / 2, y - lower[1] / 2, x + lower[0] / 2, y + lower[1] / 2)
     rect(above, x - upper[0] / 2, y - upper[1] / 2, x + upper[0] / 2, y + upper[1] / 2)
@@ -129,26 +130,20 @@ def mosfet(name, cell_name, x_left, y_top, even, odd, gate, body):
 
 
 def resistor(name, cell_name, x_left, y_top, first, last, lifts):
-    # Lay the segments along x, both ends on the left
+    # Lay the segment along x
     cell = device_cell(cell_name)
     turn = db.DTrans(db.DTrans.R90, 0, 0)
     box = cell.dbbox().transformed(turn)
     shift = db.DTrans(snap(x_left - box.left), snap(y_top - box.top))
     top.insert(db.DCellInstArray(cell.cell_index(), shift * turn))
     instances[name] = box.transformed(shift)
-    pads = [b.transformed(shift * turn) for b in shapes_of(cell, "m1")]
-    middle = instances[name].center().x
-    left = sorted((b for b in pads if b.center().x < middle), key=lambda b: b.center().y)
-    right = sorted((b for b in pads if b.center().x > middle), key=lambda b: b.center().y)
+    pads = sorted((b.transformed(shift * turn) for b in shapes_of(cell, "m1")), key=lambda b: b.center().x)
 
-    # Join the two segments at their right ends
-    rect("m1", right[0].right - 0.4, right[0].bottom, right[1].right, right[1].top)
-
-    # Take both ends left on metal2 and up on metal4
-    for pad, net, x in zip(left, (first, last), lifts):
+    # Take each end out on metal2 and up on metal4, the first left and the last right
+    for pad, net, x in zip((pads[0], pads[-1]), (first, last), lifts):
         y = pad.center().y
         via("via1", pad.center().x, y)
-        hline("m2", y, x - 0.14, pad.center().x, 0.28)
+        hline("m2", y, min(x, pad.center().x) - 0.14, max(x, pad.center().x) + 0.14, 0.28)
         via("via2", x, y)
         via("via3", x, y)
         rect("m3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
@@ -249,17 +244,21 @@ for names in WELLS:
     deep_nwell(names)
 print(f"core: placed {len(row)} transistors and {len(WELLS)} deep n-wells")
 
-# Place the gate bias and park resistors below the transistors, straight segments in series
+# Place the gate bias and park resistors below the transistors
+# Each is one straight segment, because every extracted res_xhigh_po segment is a separate
+# instance of the PDK's slow voltage-dependent model in simulation.
 y = min(box.bottom for box in instances.values()) - 6.0
 for k, (name, cell_name, first, last) in enumerate([
-    ("XR1C", "res_147x2", "G1C", "B1"),
-    ("XR2C", "res_147x2", "G2C", "B2"),
-    ("XR3C", "res_147x2", "G3C", "B3"),
-    ("XR4C", "res_147x2", "G4C", "B4"),
-    ("XRCTH", "res_73p5x2", "PCTH", "CT"),
-    ("XRCTL", "res_73p5x2", "CT", "PCTL"),
+    ("XR1C", "res_294", "G1C", "B1"),
+    ("XR2C", "res_294", "G2C", "B2"),
+    ("XR3C", "res_294", "G3C", "B3"),
+    ("XR4C", "res_294", "G4C", "B4"),
+    ("XRCTH", "res_147", "PCTH", "CT"),
+    ("XRCTL", "res_147", "CT", "PCTL"),
 ]):
-    y = resistor(name, cell_name, -6.0, y, first, last, (-8.0 - 2 * k, -9.0 - 2 * k)).bottom - 2.0
+    box = device_cell(cell_name).dbbox().transformed(db.DTrans(db.DTrans.R90, 0, 0))
+    right = -6.0 + box.width() + 2.0 + 2 * k
+    y = resistor(name, cell_name, -6.0, y, first, last, (-8.0 - 2 * k, right)).bottom - 2.0
 print("core: placed 6 resistors")
 
 # Channel: one metal3 track a net, in this order from the bottom

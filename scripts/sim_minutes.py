@@ -1,16 +1,26 @@
-"""Simulation minutes per bench, from the run folders that signoff leaves"""
+"""Simulation CPU minutes per bench, from the run folders that signoff leaves"""
 
+import re
 import sys
 from collections import defaultdict
 from pathlib import Path
 
+# ngspice prints this line for "rusage time", once for each transient
+CPU_LINE = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$", re.M)
+
 
 def run_seconds(folder):
-    """Time from the deck being written to the log's last line."""
-    deck, log = folder / "run.sp", folder / "run.log"
-    if not (deck.is_file() and log.is_file()):
-        raise SystemExit(f"sim_minutes: {folder} has no run.sp or run.log")
-    return log.stat().st_mtime - deck.stat().st_mtime
+    """CPU seconds of every transient in one run."""
+    log = folder / "run.log"
+    if not log.is_file():
+        raise SystemExit(f"sim_minutes: {folder} has no run.log")
+    found = CPU_LINE.findall(log.read_text(errors="replace"))
+    if not found:
+        raise SystemExit(f"sim_minutes: {log} holds no 'Total analysis time' line")
+    try:
+        return sum(float(value) for value in found)
+    except ValueError:
+        raise SystemExit(f"sim_minutes: {log} has an unreadable 'Total analysis time' line") from None
 
 
 def main(argv):
@@ -31,7 +41,7 @@ def main(argv):
             totals[bench][1] += run_seconds(deck.parent)
 
     # Print the table
-    print("| Configuration and bench | Runs | Simulation minutes |")
+    print("| Configuration and bench | Runs | Simulation CPU minutes |")
     print("|---|---|---|")
     for bench, (runs, seconds) in sorted(totals.items()):
         print(f"| {bench} | {runs} | {seconds / 60:.1f} |")

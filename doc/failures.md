@@ -94,3 +94,24 @@ A light-load run at typical, 3.6 V, 0.5 uA now ends at 63 us (schematic).
 
 The first drawing of the core split each long res_xhigh_po into 24.5 um segments, 60 in all, and the extracted core then simulated about 2.6 times slower than its schematic, because every res_xhigh_po instance is slow in ngspice.
 Each gate-bias and park resistor is now two straight segments (12 in all), and the first 8 us of the regulation testbench at typical take 36.9 s on the extracted core against 28.5 s on the schematic.
+
+## CI still over 30 minutes with the drawn core
+
+With the extracted core in every run, `.ci/run` took 42.3 minutes on 8 cores, and the stress runs (about 20 minutes each) only started after the last regulation run.
+The table of simulation minutes also added each run's wall time, which counted the time that a run waited for a core.
+Profiling the regulation testbench (typical, 3.6 V, 0.5 uA, mismatch sample 1, extracted core, 10 us) showed that every res_xhigh_po instance costs about 2 % of the run, because the PDK evaluates its body resistance as a voltage-dependent expression at every iteration. With a linear stand-in for that model, and no other change, the same record took 21.4 s of CPU against 42.3 s.
+The following changes were made, each measured alone.
+
+| Change | Testbench, corner, netlist | Before | After |
+|---|---|---|---|
+| each core resistor drawn as one straight segment (6 instances in place of 12) | regulation, typical, 3.6 V, 0.5 uA, sample 1, 10 us, extracted core | 46.5 s | 41.8 s, same time points |
+| KLU in place of the default solver | the same, whole record (84.7 us) | 320 s | 299 s, vout_mean and efficiency equal to 5 digits |
+| stress records of 120, 70 and 75 us in place of 3 x 150 us, with the load steps at 65 and 80 us | stress, slow_cold and fast_hot | 450 us | 265 us |
+| the core's configuration on one core beside the halver runs | `.ci/run` | 16 processes at the start | 9 |
+| CPU time of every transient from ngspice (`rusage time`) in the CPU table | every testbench | wall time of each run folder | CPU seconds |
+
+Three more levers were measured and dropped.
+Trapezoidal integration cut the time points by 26 % (10 us record), but the efficiency of three runs moved by 0.5 to 0.6 points, and it rang on the stiff Cfly transfer before (see the first entry).
+reltol 2e-4 with KLU kept every latch honest in four light-load runs but saved only 6 % (280 s against 299 s on the whole record above), which does not repay the risk.
+A 200 ns maximum step in place of 50 ns saved 3 % of the time points.
+In the old stress testbench the largest terminal voltage came at start-up (slow_cold, 1.825 V at 58.7 us in the full-load record) or within 25 us after a load step (fast_hot, 1.766 V), so the records now end 40 us after the last step at light load, and 10 us after the first step in the other two.
