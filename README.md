@@ -92,14 +92,14 @@ Each lever below was measured alone on one testbench at one corner, on a machine
 ## Core layout
 
 The core (power stage and gate drive) is drawn by `layout/core.py`, one klayout.db script that places and wires the PDK's own device cells, which `layout/cells.tcl` has Magic's SKY130 device generators write to `build/cells/`.
-The core measures 367.9 um by 188.5 um (69,358 um2, `core.area_um2` of `signoff run signoff/core.toml`).
+The core measures 366.9 um by 183.6 um (67,343 um2, `core.area_um2` of `signoff run signoff/core.toml`).
 
 ![Core layout](doc/core_layout.png)
 
 The transistors stand in one row, with the S3 stack, its restore pair and the S4 cascode in three deep n-wells whose rings are tied to VIN. Only GND taps the substrate.
 The MIM capacitors stand in a row above, with the 4 x 4 array of the flying capacitor at its right end, bottom plates on CB.
 Between the two rows runs a channel with one metal3 track for each net. Transistors reach their tracks on metal2 and capacitors on metal4, so two nets never cross on one layer.
-Each gate-bias and park res_xhigh_po is two straight segments in series below the transistors, which LVS merges into the single device of the schematic.
+Each gate-bias and park res_xhigh_po is one straight segment below the transistors, with its ends taken up on metal4 at both sides. A single segment halves the res_xhigh_po instances of the extracted core, each of which costs about 2 % of a simulation.
 The coupling capacitors of each restore pair (XCC1 with XCC1X, XCC3 with XCC3X) stand side by side with the same orientation, as do the restore-pair transistors.
 
 | Command | Does |

@@ -109,9 +109,16 @@ The following changes were made, each measured alone.
 | stress records of 120, 70 and 75 us in place of 3 x 150 us, with the load steps at 65 and 80 us | stress, slow_cold and fast_hot | 450 us | 265 us |
 | the core's configuration on one core beside the halver runs | `.ci/run` | 16 processes at the start | 9 |
 | CPU time of every transient from ngspice (`rusage time`) in the CPU table | every testbench | wall time of each run folder | CPU seconds |
+| startup stops at 100 us once VOUT has stayed in its window since 70 us | startup | 130 us record | 100 us record |
+| reltol 2e-4 in place of 1e-4, with KLU and the one-segment core | regulation, typical, 3.6 V, 0.5 uA, sample 1, whole record, extracted core | 200 s, 147,896 iterations | 148 s, 124,643 iterations, vout_mean 1.314233 V against 1.314238 V, efficiency 47.35 % against 47.20 %, one change per decision, no suspect decision |
 
-Three more levers were measured and dropped.
+reltol 2e-4 also gave one change per decision and no suspect decision in four light-load runs on the core as first drawn, among them the slow_cold, 3.0 V, 0.5 uA, sample 4 run in which reltol 3e-4 had glitched.
+The regulation rows one_change_per_decision and suspect_decisions hold all 72 mismatch runs of every CI run to the same test.
+
+The first CI run with KLU failed on two runs (typical, 3.0 V, sample 1, at 0.5 and 10 uA): at the operating point, KLU's first plain Newton step drove a res_xhigh_po of the non-overlap generator so far that its expression overflowed ("out of range for ^"), and ngspice printed an error before gmin stepping found the operating point.
+`noopiter`, which starts every operating point with gmin stepping, removed the error in the same run.
+
+Two more levers were measured and dropped.
 Trapezoidal integration cut the time points by 26 % (10 us record), but the efficiency of three runs moved by 0.5 to 0.6 points, and it rang on the stiff Cfly transfer before (see the first entry).
-reltol 2e-4 with KLU kept every latch honest in four light-load runs but saved only 6 % (280 s against 299 s on the whole record above), which does not repay the risk.
 A 200 ns maximum step in place of 50 ns saved 3 % of the time points.
 In the old stress testbench the largest terminal voltage came at start-up (slow_cold, 1.825 V at 58.7 us in the full-load record) or within 25 us after a load step (fast_hot, 1.766 V), so the records now end 40 us after the last step at light load, and 10 us after the first step in the other two.
