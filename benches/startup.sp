@@ -21,8 +21,8 @@ set num_threads=1
 option method=gear
 save v(vin) v(vout) v(xdut.ready) v(xdut.ph)
 
-* stop at 100 us when VOUT has stayed in its window since 70 us, else run on to 250 us
-stop when time > 100u
+* stop at 120 us when VOUT has stayed in its window since 70 us, else run on to 250 us
+stop when time > 120u
 tran 1n 250u 0 50n uic
 let late = time ge 70e-6
 let lowest = vecmin(v(vout) + 10 * (1 - late))

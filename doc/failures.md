@@ -109,7 +109,7 @@ The following changes were made, each measured alone.
 | stress records of 120, 70 and 75 us in place of 3 x 150 us, with the load steps at 65 and 80 us | stress, slow_cold and fast_hot | 450 us | 265 us |
 | the core's configuration on one core beside the halver runs | `.ci/run` | 16 processes at the start | 9 |
 | CPU time of every transient from ngspice (`rusage time`) in the CPU table | every testbench | wall time of each run folder | CPU seconds |
-| startup stops at 100 us once VOUT has stayed in its window since 70 us | startup | 130 us record | 100 us record |
+| startup stops at 120 us once VOUT has stayed in its window since 70 us | startup | 130 us record | 120 us record |
 | reltol 2e-4 in place of 1e-4, with KLU and the one-segment core | regulation, typical, 3.6 V, 0.5 uA, sample 1, whole record, extracted core | 200 s, 147,896 iterations | 148 s, 124,643 iterations, vout_mean 1.314233 V against 1.314238 V, efficiency 47.35 % against 47.20 %, one change per decision, no suspect decision |
 
 reltol 2e-4 also gave one change per decision and no suspect decision in four light-load runs on the core as first drawn, among them the slow_cold, 3.0 V, 0.5 uA, sample 4 run in which reltol 3e-4 had glitched.
@@ -122,3 +122,5 @@ Two more levers were measured and dropped.
 Trapezoidal integration cut the time points by 26 % (10 us record), but the efficiency of three runs moved by 0.5 to 0.6 points, and it rang on the stiff Cfly transfer before (see the first entry).
 A 200 ns maximum step in place of 50 ns saved 3 % of the time points.
 In the old stress testbench the largest terminal voltage came at start-up (slow_cold, 1.825 V at 58.7 us in the full-load record) or within 25 us after a load step (fast_hot, 1.766 V), so the records now end 40 us after the last step at light load, and 10 us after the first step in the other two.
+
+A first try stopped the startup testbench at 100 us. At slow_cold VOUT settled at 61.7 us, only 38 us before the end of that record, and the measurement refuses a settling time with less than 50 us of record after it, so the run gave no figure. The record now stops at 120 us, which leaves 50 us after any settling time that the testbench's own window (since 70 us) accepts.
