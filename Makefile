@@ -6,7 +6,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup test signoff check blocks crossings startup-mismatch layout layout-png clean
+.PHONY: all setup test signoff check blocks crossings startup-mismatch model layout layout-png clean
 
 all: signoff
 
@@ -65,6 +65,17 @@ crossings:
 startup-mismatch:
 	signoff sim $(BLOCKS) startup -j $(STARTUP_JOBS) --out build/startup-mismatch; \
 	  status=$$?; cat build/startup-mismatch/spec/table.md; exit $$status
+
+# Model curves at typical, committed
+# halver/model_plot.py writes doc/model_efficiency.png and doc/model_vout_ripple.png from the
+# model bench run below and the transistor points of the last 'make signoff'.
+MODEL_RUN := build/model
+VALUES := build/signoff/halver/spec/values.csv
+
+model: setup layout
+	@test -f $(VALUES) || { echo "model: $(VALUES) is missing, run 'make signoff' first"; exit 1; }
+	signoff sim signoff/halver.toml model --corner typical -j 1 --out $(MODEL_RUN)
+	$(PYTHON) -m halver.model_plot --run $(MODEL_RUN) --values $(VALUES) --out doc
 
 # Core layout: the PDK's device cells from Magic, placed and wired by layout/core.py
 layout: build/gds/core.gds
