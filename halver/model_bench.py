@@ -27,12 +27,15 @@ ERROR_LINE = re.compile(r"^.*(\berror\b|timestep too small|simulation\(s\) abort
                         re.M | re.I)
 
 # Phase changes of the core testbench, in us, from phase B
-# The charge window holds two whole cycles after the first one, the probes sit in the last two phases.
-CORE_CHANGES = (0.3, 1.0, 1.7, 2.4, 3.1, 3.8, 4.6)
-CORE_STOP = 5.3
-CHARGE_WINDOW = (0.95, 3.75)
-LEAK_WINDOW = (3.0, 3.09)
-PROBES = {"B": (4.1, 4.08, 4.45), "A": (4.9, 4.88, 5.25)}
+# A short cycle lets the gates reach their levels, then one whole cycle of 2.5 us phases is
+# measured, because the cascode gates relax towards their taps during a phase and the charge
+# of the next swing depends on it. 2.5 us is about the phase length at 5 uA and 3.3 V. The
+# probes sit in the last two phases.
+CORE_CHANGES = (0.3, 1.0, 1.7, 4.2, 6.7, 9.2, 10.0)
+CORE_STOP = 10.7
+CHARGE_WINDOW = (4.15, 9.15)
+LEAK_WINDOW = (6.6, 6.69)
+PROBES = {"B": (9.5, 9.48, 9.85), "A": (10.3, 10.28, 10.65)}
 PROBE_LENGTH = 0.37
 
 # Windows of the control testbench, in us
@@ -60,7 +63,7 @@ class Bench:
     def deck(self, name, body, substitutions=None):
         """Write a deck: the template's title, the sign-off header and netlist, then its body."""
         title, _, rest = body.partition("\n")
-        for key, value in (substitutions or {}).items():
+        for key, value in sorted((substitutions or {}).items(), key=lambda item: -len(item[0])):
             if key not in rest:
                 raise BenchError(f"{name}: the deck has no {key} to fill in")
             rest = rest.replace(key, value)
@@ -236,11 +239,15 @@ class Bench:
 
     def noise(self, comparator_delay):
         self.deck("noise", self.template("noise"))
-        log = self.run("noise", ["comparator_noise.txt", "tap_noise.txt"])
+        log = self.run("noise", ["comparator_noise.txt", "tap_kit_noise.txt", "tap_noise.txt"])
         if "Using SPARSE 1.3" not in log:
             raise BenchError("noise: ngspice did not select the Sparse solver, and KLU breaks .noise")
 
         # Integrate the comparator's input-referred noise up to its decision bandwidth
+        drain = log_figure(log, "noise", "comparator_drain")
+        if drain < 0.5 * VOUT_TEST:
+            raise BenchError(f"noise: the comparator's input pair drains sit at {drain:.3f} V, "
+                             f"so the pair is not amplifying at the operating point")
         frequency, density = read_columns(self.folder / "comparator_noise.txt")
         bandwidth = 0.5 / comparator_delay
         inside = frequency <= bandwidth
@@ -248,21 +255,20 @@ class Bench:
             raise BenchError(f"noise: no comparator noise below {bandwidth:g} Hz")
         comparator = math.sqrt(float(np.trapezoid(density[inside] ** 2, frequency[inside])))
 
-        # Check that the bias string makes at least its thermal noise
+        # Check that the poly resistors make their thermal noise once it is added
         current = log_figure(log, "noise", "bias_current")
         tap = log_figure(log, "noise", "tap_b1")
-        total = VIN_COMPARE / current
         upper, lower = (VIN_COMPARE - tap) / current, tap / current
-        thevenin = upper * lower / total
-        kelvin = self.temperature + 273.15
-        expected = math.sqrt(4 * BOLTZMANN * kelvin * thevenin)
+        thevenin = upper * lower / (upper + lower)
+        expected = math.sqrt(4 * BOLTZMANN * (self.temperature + 273.15) * thevenin)
+        _, kit_density = read_columns(self.folder / "tap_kit_noise.txt")
         _, tap_density = read_columns(self.folder / "tap_noise.txt")
-        if not tap_density[0] >= 0.5 * expected:
+        if not 0.8 * expected <= tap_density[0] <= 1.25 * expected:
             raise BenchError(f"noise: tap B1 shows {tap_density[0]:.3g} V/rtHz at low frequency, its "
                              f"{thevenin / 1e6:.1f} MOhm of poly resistor should give {expected:.3g}")
         return {"comparator_noise": comparator, "vref_noise": log_figure(log, "noise", "vref_rms"),
-                "tap_noise": log_figure(log, "noise", "tap_b1_rms"), "tap_density": float(tap_density[0]),
-                "tap_thermal_density": expected, "noise_bandwidth": bandwidth}
+                "tap_kit_ratio": float(kit_density[0] / expected), "tap_ratio": float(tap_density[0] / expected),
+                "noise_bandwidth": bandwidth}
 
     # Whole converter, the regulation testbench at 5 uA
 
@@ -455,7 +461,8 @@ def main():
     figures = [(name, getattr(parameters, key) * scale) for name, key, scale in PRINTED]
     figures += [
         ("c_top_ff", capacitances["c_top"] * 1e15),
-        ("tap_noise_uv", noise["tap_noise"] * 1e6),
+        ("poly_noise_kit_ratio", noise["tap_kit_ratio"]),
+        ("poly_noise_added_ratio", noise["tap_ratio"]),
         ("model_vout_mean", point.vout_mean),
         ("model_ripple_mv", point.ripple * 1e3),
         ("model_output_noise_uv", point.output_noise * 1e6),

@@ -27,6 +27,7 @@ let c_bottom_total = abs(imag(i(vcb))) / (2 * pi * 1e6)
 let c_fly_from_bottom = abs(imag(i(vct))) / (2 * pi * 1e6)
 let c_top_total = ac1.c_top_total
 let c_fly_from_top = ac1.c_fly_from_top
+rusage time
 echo "ac: c_top_total = $&c_top_total"
 echo "ac: c_fly_from_top = $&c_fly_from_top"
 echo "ac: c_bottom_total = $&c_bottom_total"
