@@ -232,10 +232,13 @@ class Converter:
             changes = demand / net
             step = net / self.c.cout
             vout_mean = vout_low + 0.5 * step
-            ripple = step + demand / (rate * self.c.cout)
+            # A packet lands up to one strobe interval late while strobes between packets decide
+            # high, which stops once every strobe changes the phase.
+            ripple = step + demand / (rate * self.c.cout) * (1 - changes / rate)
             return self._point(vin, load, True, vout_mean, vout_low, ripple, changes)
 
         # Unregulated: a phase change at every strobe, VOUT set by the output impedance
+        # The impedance sets VOUT where the packets land, and the mean lies half a step above.
         impedance = self.fastest_impedance()
 
         def balance(vout):
@@ -247,7 +250,7 @@ class Converter:
             raise ModelError(f"VOUT collapses at VIN {vin} V and {load * 1e6:.3g} uA")
         vout = optimize.brentq(balance, low, high, xtol=1e-9) if balance(high) < 0 else high
         step = max(self.net_charge(vin, vout), 0.0) / self.c.cout
-        return self._point(vin, load, False, vout, vout, step, rate)
+        return self._point(vin, load, False, vout + 0.5 * step, vout, step, rate)
 
     def _point(self, vin, load, regulated, vout_mean, vout_packet, ripple, changes):
         # VIN gives one packet every whole cycle, so half a packet per phase change
