@@ -463,6 +463,7 @@ def main():
         ("c_top_ff", capacitances["c_top"] * 1e15),
         ("poly_noise_kit_ratio", noise["tap_kit_ratio"]),
         ("poly_noise_added_ratio", noise["tap_ratio"]),
+        ("noise_bandwidth_mhz", noise["noise_bandwidth"] * 1e-6),
         ("model_vout_mean", point.vout_mean),
         ("model_ripple_mv", point.ripple * 1e3),
         ("model_output_noise_uv", point.output_noise * 1e6),

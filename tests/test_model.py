@@ -185,3 +185,15 @@ def test_parameters_json_is_plain_numbers():
 def test_replace_keeps_checks():
     with pytest.raises(ModelError):
         Converter(replace(lossless(), cfly=0.0))
+
+
+def test_deck_fills_longer_names_first(tmp_path):
+    from halver.model_bench import Bench
+    bench = Bench(ROOT, tmp_path, "header.spice", "cells.spice", 27.0)
+    path = bench.deck("probe", "title\nV1 a 0 pwl(PWL_ON1)\nV2 b 0 pwl(PWL_ON1B)\n",
+                      {"PWL_ON1": "0 0", "PWL_ON1B": "0 1.3"})
+    text = path.read_text()
+    assert "pwl(0 0)" in text and "pwl(0 1.3)" in text
+    assert text.splitlines()[1] == ".include header.spice"
+    with pytest.raises(BenchError):
+        bench.deck("probe", "title\nV1 a 0 1\n", {"PWL_ON1": "0 0"})

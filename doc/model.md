@@ -32,7 +32,8 @@ With the comparator trip point at
 
 stays below the strobe rate, where I_vout is the static current from VOUT (strobes, idle non-overlap logic, precharge).
 VOUT crosses the trip point at a random time in a strobe interval, so it falls on average by (I_load + I_vout)(T_strobe/2 + t_decision)/Cout before the packet lands.
-The mean output is that low point plus half the net step, and the ripple is the net step plus the droop over one whole strobe interval.
+The mean output is that low point plus half the net step (q - E_change/V)/Cout.
+The ripple is the net step plus the droop over one strobe interval, scaled by the share of strobes that decide high, because a packet can land one interval late only while such strobes fall between packets.
 The current from VIN and the efficiency follow as
 
     I_vin = f_change (q/2 + Q_vin) + I_bias + I_leak + I_precharge
@@ -41,12 +42,13 @@ The current from VIN and the efficiency follow as
 which is exactly VOUT/(VIN/2) when every loss is zero.
 The efficiency is defined as the regulation testbench measures it: VOUT times the load current over the power drawn from VIN.
 
-Past the largest regulated load, a phase change follows every strobe and the output falls to
+Past the largest regulated load, a phase change follows every strobe and VOUT where the packets land falls to
 
     V = VIN/2 - R_out (I_load + I_vout + f_strobe E_change/V)
     R_out = sqrt(R_SSL^2 + R_FSL^2),  R_SSL = 1/(4 C f),  R_FSL = (R_S1 + R_S2 + R_S3 + R_S4)/2
 
-with f the rate of whole cycles (1 MHz) and C the series value of Cfly and Cout, which joins the regulated curve without a step.
+with f the rate of whole cycles (1 MHz) and C the series value of Cfly and Cout.
+The mean lies half a step above V and the ripple is one step, so the curves join the regulated ones without a jump.
 
 The output noise is the noise of the trip point: the comparator's input-referred noise and the noise of the filtered VREF, added in power.
 It is an estimate from .noise, because ngspice has no periodic noise analysis.
@@ -57,7 +59,29 @@ The model bench (`python3 -m halver.model_bench`, bench `model` of `signoff/halv
 Each deck includes the sign-off header and netlist, so the core is its extracted layout and every other block its schematic.
 The block testbenches hold VOUT at 1.30 V and VIN at 3.3 V with sources.
 
-PARAMETER_TABLE
+| Parameter | Typical | Testbench | Taken as |
+|---|---|---|---|
+| Cfly | 20.93 pF | core_ac | current into the still plate while the other plate carries 1 MHz, every switch open |
+| bottom-plate fraction alpha | 1.16 % | core_ac | capacitance of CB to every other node, less Cfly, over Cfly |
+| R_S1, R_S2, R_S3, R_S4 | 613, 505, 518, 306 Ohm | core | step of CT and CB under 100 uA probe sinks, 0.4 us into a held phase |
+| E_gate, gate drive per phase change | 1.114 pJ | core | charge into the VOUT source over one whole cycle, less two packets of Cfly (VIN - 2 VOUT) and the bottom plate, times VOUT |
+| Q_vin,test, VIN charge per phase change | 0.086 pC | core | VIN charge over the same cycle, less one packet and the leakage |
+| I_leak, VIN leakage | 1.26 nA | core | VIN current over the last 90 ns of a phase B |
+| I_bias, bias taps | 30.7 nA | core | current of the bias block's own VIN source |
+| E_nonoverlap, per phase change | 112 fJ | control | non-overlap supply charge with a change at every strobe, less the idle charge, each output loaded with 10 fF |
+| non-overlap idle current | 0.08 nA | control | non-overlap supply current with no change |
+| E_toggle, per phase change | 25.5 fJ | control | strobe and toggle supply charge with changes, less the idle charge |
+| E_edge, per CLK edge | 20.0 fJ | control | strobe and toggle supply charge with no change (the strobe, its load and the clock receiver) |
+| E_high, E_low, per decision | 49.7, 57.2 fJ | control | comparator supply charge per strobe with VREF 30 mV below and above VOUT |
+| V_offset | +1.29 mV | control | VREF at the first low decision of a 4 mV/us ramp, less VOUT, halfway to the strobe before |
+| t_decision, strobe to phase change | 5.30 ns | control | first strobe with VREF 30 mV above VOUT |
+| I_precharge from VIN, into VOUT | 21.6 nA, 0.001 nA | precharge | mean currents with READY latched, 1.5 to 3 us |
+| I_vref, load on VREF | 13.5 nA | precharge | mean current of the VREF source |
+| comparator noise, input-referred | 1.33 mV rms | noise | estimate from .noise, integrated from 1 kHz to 1/(2 t), t the strobe-to-LOW delay (94 MHz) |
+| VREF noise | 44.3 uV rms | noise | estimate from .noise at the filtered VREF, 1 Hz to 1 GHz |
+
+Every figure comes from `signoff sim signoff/halver.toml model --corner typical`, core extracted, other blocks schematic.
+The bench prints each parameter under the name in its `model_parameters.json` with a unit suffix (for example `gate_drive_pj`).
 
 The gate drive and VIN charges are taken over one whole cycle of 2.5 us phases, which is about the phase length at 5 uA and 3.3 V.
 The cascode gates relax towards their taps during a phase, so the charge of the next swing grows with the phase length, and the model's gate drive energy is low at light load and high at heavy load.
@@ -67,11 +91,35 @@ The comparator offset is that of the nominal devices, so the model's regulation 
 
 ## Noise
 
-NOISE_TEXT
+The trip point of the comparator carries the comparator's own noise and the noise of the filtered VREF.
+The noise testbench linearises the comparator with its strobe at half the supply, where the precharge devices hold the drains of the input pair near VOUT and the pair amplifies into them, as at the start of a decision.
+Its input-referred noise is integrated up to half the inverse of the strobe-to-LOW delay.
+The VREF noise is taken at the comparator's VREF pin, with the 100 kOhm source, the 2 pF filter and the precharge divider on it.
+Both figures are estimates from .noise, and the model adds them in power as the output noise, 1.33 mV rms at typical.
+The comparator term dominates, so the output noise is about a tenth of the ripple.
+
+The body of the kit's res_xhigh_po is a voltage-dependent resistor, which ngspice leaves silent in .noise.
+At tap B1 of the bias string the kit's resistors alone give 0.3 % of the thermal noise of their Thevenin resistance (`poly_noise_kit_ratio`).
+The noise testbench therefore adds the thermal noise of each poly resistor on the VREF node and in the bias string, as a plain resistor of the same DC value beside a noiseless negative one, set from the operating point.
+The bench fails unless tap B1 then shows its thermal noise within 20 % (`poly_noise_added_ratio`, 1.000 at typical).
 
 ## Agreement with the transistors
 
-RESULT_TEXT
+The model bench runs the regulation testbench on the whole converter at 5 uA and VIN 3.3 V, with the circuit and the measurement of the regulation rows, and compares the model at the same point.
+
+| Figure at 5 uA, 3.3 V, typical | Model | Transistors (regulation testbench, extracted core) |
+|---|---|---|
+| efficiency | 69.16 % | 69.11 % |
+| VOUT mean | 1.3028 V | 1.3031 V |
+| ripple peak to peak | RIPPLE_MODEL (worst case over the strobe timing) | 14.88 mV (one cycle) |
+| phase changes | 381 k/s | one per low decision |
+
+model_efficiency reads 0.05 points against its limit of 3.
+The whole bench took 67 s of simulation CPU at typical, 49 s of it in the regulation testbench.
+
+The planted fault `tests/faults/nonoverlap_s1_drive_load.patch` enters the wire loads of ON1 and ON1B, the inputs of the two S1 drivers, as 1 pF.
+Their slow edges make the S1 drivers conduct from VOUT to ground and S1 open late, which the core testbench with its sharp phase inputs does not see.
+With it the transistors give 53.8 % and the model 62.6 %, so model_efficiency reads 8.7 points and fails.
 
 ## Running it
 
