@@ -70,7 +70,13 @@ def curves(converter, loads):
 def caption(run, values):
     return (f"Model: parameters from the model bench run in {run} "
             f"(signoff sim signoff/halver.toml model --corner typical). "
-            f"Points: transistors, typical, from {values}.")
+            f"Points: transistors, typical, regulation testbench with the core extracted, from {values}.")
+
+
+def point_label(vin, netlist):
+    """signoff labels the mixed netlist, extracted core and schematic blocks, 'schematic'."""
+    where = "extracted core" if netlist == "schematic" else netlist
+    return f"transistors ({where}), VIN {vin} V"
 
 
 def plot(parameters_path, values, out, run):
@@ -96,8 +102,7 @@ def plot(parameters_path, values, out, run):
         axis.plot(loads * 1e6, [point.efficiency for point in table[vin]], color=COLOURS[vin],
                   label=f"model, VIN {vin} V")
     for vin, load, value, netlist in points["efficiency"]:
-        axis.plot(load * 1e6, value, "o", color=COLOURS.get(vin, "black"),
-                  label=f"transistors ({netlist}), VIN {vin} V")
+        axis.plot(load * 1e6, value, "o", color=COLOURS.get(vin, "black"), label=point_label(vin, netlist))
     axis.set_xlabel("load (uA)")
     axis.set_ylabel("efficiency (%)")
     axis.set_ylim(0, 100)
@@ -120,7 +125,7 @@ def plot(parameters_path, values, out, run):
     for axis, key in ((top, "vout_mean"), (bottom, "ripple")):
         seen = set()
         for vin, load, value, netlist in points[key]:
-            label = f"transistors ({netlist}), VIN {vin} V"
+            label = point_label(vin, netlist)
             axis.plot(load * 1e6, value, "o", markersize=3, color=COLOURS.get(vin, "black"),
                       label=None if label in seen else label)
             seen.add(label)

@@ -197,3 +197,25 @@ def test_deck_fills_longer_names_first(tmp_path):
     assert text.splitlines()[1] == ".include header.spice"
     with pytest.raises(BenchError):
         bench.deck("probe", "title\nV1 a 0 1\n", {"PWL_ON1": "0 0"})
+
+
+def test_plot_refuses_a_missing_or_garbled_values_file(tmp_path):
+    from halver.model_plot import PlotError, transistor_points
+    with pytest.raises(PlotError, match="missing"):
+        transistor_points(tmp_path / "values.csv")
+    garbled = tmp_path / "garbled.csv"
+    garbled.write_text("row,where,value,unit,netlist\nefficiency,typical iload=5u vdd=3.3,n/a,%,schematic\n")
+    with pytest.raises(PlotError):
+        transistor_points(garbled)
+
+
+def test_plot_reads_typical_points(tmp_path):
+    from halver.model_plot import transistor_points
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\n"
+                      "efficiency,typical iload=5u vdd=3.3,69.1,%,schematic\n"
+                      "efficiency,slow_cold iload=5u vdd=3.3,69.6,%,schematic\n"
+                      "vout_mean,typical iload=10u vdd=3.6 sample 2,1.31,V,schematic\n")
+    points = transistor_points(values)
+    assert points["efficiency"] == [(3.3, pytest.approx(5e-6), 69.1, "schematic")]
+    assert points["vout_mean"] == [(3.6, pytest.approx(10e-6), 1.31, "schematic")]

@@ -77,14 +77,14 @@ The block testbenches hold VOUT at 1.30 V and VIN at 3.3 V with sources.
 | t_decision, strobe to phase change | 5.30 ns | control | first strobe with VREF 30 mV above VOUT |
 | I_precharge from VIN, into VOUT | 21.6 nA, 0.001 nA | precharge | mean currents with READY latched, 1.5 to 3 us |
 | I_vref, load on VREF | 13.5 nA | precharge | mean current of the VREF source |
-| comparator noise, input-referred | 1.33 mV rms | noise | estimate from .noise, integrated from 1 kHz to 1/(2 t), t the strobe-to-LOW delay (94 MHz) |
+| comparator noise, input-referred | 1.33 mV rms | noise | estimate from .noise, integrated from 1 kHz to 1/(2 t), t the strobe-to-LOW delay (107 MHz) |
 | VREF noise | 44.3 uV rms | noise | estimate from .noise at the filtered VREF, 1 Hz to 1 GHz |
 
 Every figure comes from `signoff sim signoff/halver.toml model --corner typical`, core extracted, other blocks schematic.
 The bench prints each parameter under the name in its `model_parameters.json` with a unit suffix (for example `gate_drive_pj`).
 
 The gate drive and VIN charges are taken over one whole cycle of 2.5 us phases, which is about the phase length at 5 uA and 3.3 V.
-The cascode gates relax towards their taps during a phase, so the charge of the next swing grows with the phase length, and the model's gate drive energy is low at light load and high at heavy load.
+The cascode gates relax towards their taps during a phase, so the charge of the next swing depends on the phase length, and the gate drive energy holds exactly only near 5 uA.
 The core testbench drives the phases from sources with 5 ns of dead time and the bottom plate 3 ns ahead, so any cross-conduction of the stacks at a phase change is not in the model.
 The comparison with the whole converter is what catches it.
 The comparator offset is that of the nominal devices, so the model's regulation error leaves out mismatch, which the vout_mean row covers on the transistors.
@@ -111,15 +111,15 @@ The model bench runs the regulation testbench on the whole converter at 5 uA and
 |---|---|---|
 | efficiency | 69.16 % | 69.11 % |
 | VOUT mean | 1.3028 V | 1.3031 V |
-| ripple peak to peak | RIPPLE_MODEL (worst case over the strobe timing) | 14.88 mV (one cycle) |
+| ripple peak to peak | 15.45 mV (with the strobe timing) | 14.88 mV (one cycle) |
 | phase changes | 381 k/s | one per low decision |
 
 model_efficiency reads 0.05 points against its limit of 3.
-The whole bench took 67 s of simulation CPU at typical, 49 s of it in the regulation testbench.
+The whole bench took 40 s of simulation CPU at typical (ngspice's own count), 26 s of it in the regulation testbench and 11 s in the control testbench. On a busier machine the same run counted 67 s.
 
 The planted fault `tests/faults/nonoverlap_s1_drive_load.patch` enters the wire loads of ON1 and ON1B, the inputs of the two S1 drivers, as 1 pF.
 Their slow edges make the S1 drivers conduct from VOUT to ground and S1 open late, which the core testbench with its sharp phase inputs does not see.
-With it the transistors give 53.8 % and the model 62.6 %, so model_efficiency reads 8.7 points and fails.
+With it the model bench at typical, on a patched copy, gives 53.8 % on the transistors and 62.6 % from the model, so model_efficiency reads 8.7 points and fails.
 
 ## Running it
 
@@ -130,6 +130,7 @@ With it the transistors give 53.8 % and the model 62.6 %, so model_efficiency re
 | `python3 -m pytest tests/test_model.py` | checks the model against known answers |
 
 `make model` needs `build/signoff/halver/spec/values.csv` from a sign-off run, for the transistor points beside the curves, and stops if it is missing.
+`VALUES=` names another file. The committed pictures took their points from `signoff sim signoff/halver.toml regulation --corner typical --samples 0`, which gives the efficiency and VOUT at 5 uA and 3.3 V and the ripple at 10 uA and 3.6 V, because no whole sign-off run of this netlist was at hand.
 The parameters of each run are written to `model_parameters.json` in its run folder, and `halver.model.load_parameters` reads them back.
 
 ![Efficiency against load](model_efficiency.png)
