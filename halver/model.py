@@ -4,7 +4,6 @@ import json
 import math
 from dataclasses import MISSING, asdict, dataclass, fields
 
-import numpy as np
 from scipy import optimize
 
 
