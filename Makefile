@@ -6,7 +6,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup test signoff check blocks crossings startup-mismatch layout layout-png clean
+.PHONY: all setup test signoff check blocks crossings startup-mismatch ports layout layout-png clean
 
 all: signoff
 
@@ -65,6 +65,11 @@ crossings:
 startup-mismatch:
 	signoff sim $(BLOCKS) startup -j $(STARTUP_JOBS) --out build/startup-mismatch; \
 	  status=$$?; cat build/startup-mismatch/spec/table.md; exit $$status
+
+# Run the CLK and VREF port-load testbench at each sign-off corner
+ports:
+	signoff sim $(BLOCKS) ports_tb --corner typical,slow_cold,fast_hot -j 1 --out build/ports; \
+	  status=$$?; cat build/ports/spec/table.md; exit $$status
 
 # Core layout: the PDK's device cells from Magic, placed and wired by layout/core.py
 layout: build/gds/core.gds
