@@ -6,7 +6,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup test signoff check blocks crossings startup-mismatch model layout layout-png clean
+.PHONY: all setup test signoff check blocks crossings startup-mismatch model ports layout layout-png clean
 
 all: signoff
 
@@ -76,6 +76,11 @@ model: setup layout
 	@test -f $(VALUES) || { echo "model: $(VALUES) is missing, run 'make signoff' first"; exit 1; }
 	signoff sim signoff/halver.toml model --corner typical -j 1 --out $(MODEL_RUN)
 	$(PYTHON) -m halver.model_plot --run $(MODEL_RUN) --values $(VALUES) --out doc
+
+# Run the CLK and VREF port-load testbench at each sign-off corner
+ports:
+	signoff sim $(BLOCKS) ports_tb --corner typical,slow_cold,fast_hot -j 1 --out build/ports; \
+	  status=$$?; cat build/ports/spec/table.md; exit $$status
 
 # Core layout: the PDK's device cells from Magic, placed and wired by layout/core.py
 layout: build/gds/core.gds
