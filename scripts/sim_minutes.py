@@ -10,10 +10,10 @@ CPU_LINE = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$", re.M)
 
 
 def run_seconds(folder):
-    """CPU seconds of every transient in one run."""
-    log = folder / "run.log"
+    """CPU seconds of every transient in one run, from a deck's log or a command's."""
+    log = folder / "run.log" if (folder / "run.sp").is_file() else folder / "command.log"
     if not log.is_file():
-        raise SystemExit(f"sim_minutes: {folder} has no run.log")
+        raise SystemExit(f"sim_minutes: {folder} has no {log.name}")
     found = CPU_LINE.findall(log.read_text(errors="replace"))
     if not found:
         raise SystemExit(f"sim_minutes: {log} holds no 'Total analysis time' line")
@@ -31,7 +31,7 @@ def main(argv):
     # Add up every run of every bench
     totals = defaultdict(lambda: [0, 0.0])
     for spec in map(Path, argv):
-        runs = sorted(spec.glob("*/*/run.sp"))
+        runs = sorted({*spec.glob("*/*/run.sp"), *spec.glob("*/*/command.log")})
         if not runs:
             print(f"sim_minutes: no runs under {spec}", file=sys.stderr)
             return 1

@@ -10,11 +10,14 @@ ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "sim_minutes.py"
 
 
-def make_run(spec, bench, point, log_text):
+def make_run(spec, bench, point, log_text, command=False):
     folder = spec / bench / point
     folder.mkdir(parents=True)
-    (folder / "run.sp").write_text("* run\n")
-    (folder / "run.log").write_text(log_text)
+    if command:
+        (folder / "command.log").write_text(log_text)
+    else:
+        (folder / "run.sp").write_text("* run\n")
+        (folder / "run.log").write_text(log_text)
 
 
 def table(*folders):
@@ -62,6 +65,25 @@ def test_missing_or_garbled_line_fails(tmp_path, log_text):
     code, rows, err = table(spec)
     assert code != 0
     assert "sim_minutes" in err
+
+
+# A command bench writes its transients' CPU lines to command.log
+def test_command_bench(tmp_path):
+    spec = tmp_path / "halver" / "spec"
+    make_run(spec, "model", "typical", "Total analysis time (seconds) = 12\nTotal analysis time (seconds) = 48\n", command=True)
+    make_run(spec, "regulation", "typical", "Total analysis time (seconds) = 60\n")
+    code, rows, _ = table(spec)
+    assert code == 0
+    assert rows["halver/model"] == (1, 1.0)
+    assert rows["all"] == (2, 2.0)
+
+
+def test_command_bench_without_cpu_line_fails(tmp_path):
+    spec = tmp_path / "halver" / "spec"
+    make_run(spec, "model", "typical", "model: efficiency = 69.1\n", command=True)
+    code, _, err = table(spec)
+    assert code != 0
+    assert "command.log" in err
 
 
 def test_no_runs_fails(tmp_path):
