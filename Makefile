@@ -6,7 +6,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup test signoff check blocks crossings startup-mismatch layout layout-png clean
+.PHONY: all setup test signoff check blocks crossings startup-mismatch layout layout-png plots clean
 
 all: signoff
 
@@ -82,6 +82,16 @@ build/gds/core.gds: layout/core.py build/cells/.done
 # Picture of the core for the README, committed
 layout-png: build/gds/core.gds
 	klayout -zz -r layout/png.py
+
+# Datasheet plots
+# The regulation plot reads the last whole sign-off run, which make signoff leaves in
+# build/signoff; the start-up waveform comes from a run of its own (about 10 CPU minutes).
+PLOT_SPEC ?= build/signoff/halver/spec
+
+plots: layout
+	$(PYTHON) scripts/plots.py regulation $(PLOT_SPEC) doc/regulation.png
+	signoff sim signoff/halver.toml startup --corner typical -j 1 --out build/plots/startup
+	$(PYTHON) scripts/plots.py startup build/plots/startup doc/startup.png
 
 clean:
 	rm -rf build

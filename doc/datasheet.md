@@ -1,0 +1,218 @@
+# halver datasheet
+
+halver is a 2:1 switched-capacitor step-down converter in SKY130 that makes a 1.30 V always-on rail of up to 10 uA from a 3.0 to 3.6 V cell.
+It is built from 1.8 V devices only. Each of its four switches is a stack of two nfet_01v8 or pfet_01v8 devices, and each cascode gate is AC-coupled to a driver supplied from VOUT and swung about its bias point, so the blocked voltage is shared through the whole cycle.
+Regulation is pulse-frequency. A StrongARM comparator is strobed at each edge of the 1 MHz clock, and each decision that finds VOUT below VREF changes the converter's phase once.
+The converter idles in the last phase that it reached, so its own current falls with the load.
+
+## Block diagram
+
+```
+ VIN ─┬──────────────┬───────────────────────────────┐
+      │              │                               │
+  precharge        bias                   ┌──────── core ─────────┐
+  (g5v0d10v5,      (taps B1..B4,          │ power_stage           │
+   VIN reset,       section MIM)          │  S1 VIN-CT  S3 CT-VOUT │
+   READY latch)      │                    │  S2 CB-VOUT S4 CB-GND  │
+      │ READY        └──────────────────► │  Cfly 20 pF CT-CB      │
+      │ RDYH/NRDYH ─────────────────────► │ gate_drive             │
+      │                                   └──────▲────────────────┘
+      │                                          │ ON1..ON4
+ CLK ─► pfm (edge strobe) ─► comparator ─► pfm (toggle PH) ─► nonoverlap
+ VREF ─────────────────────► (VOUT vs VREF)
+ VOUT ◄── every block of the low-voltage domain is supplied from VOUT
+```
+
+In phase A, S1 and S2 close and the flying capacitor charges in series with the output. In phase B, S3 and S4 close and it stands in parallel with the output.
+At each phase change the bottom-plate switch closes before the top-plate switch.
+The precharge block charges VOUT from VIN at power-up, asserts READY when VOUT first passes about 1.1 V, and holds every switch open and the phase toggle in phase A until then.
+
+## Ports
+
+| Port | Direction | Range | Notes |
+|---|---|---|---|
+| VIN | supply | 3.0 to 3.6 V | from the cell, may ramp from 0 V in 50 us |
+| VOUT | output | 1.30 V, 0 to 10 uA | needs 1 nF to GND outside halver, and supplies halver's own low-voltage blocks |
+| VREF | input | 1.30 V | from an always-on reference through 100 kOhm, filtered inside by 2 pF of MIM |
+| CLK | input | 1 MHz, 0 to 1.3 V | 1 kOhm source, 5 ns edges, present from the start of the VIN ramp |
+| GND | ground | 0 V | also the substrate tie |
+
+These port loads are not measured yet. They will come from the port measurements and are marked here until then.
+
+| Port load | Value |
+|---|---|
+| CLK input capacitance | to come from the port measurements |
+| CLK energy per edge | to come from the port measurements |
+| VREF input current | to come from the port measurements |
+| VREF kickback per decision | to come from the port measurements |
+
+## Operating conditions
+
+Every figure in this datasheet holds only under the conditions below, which are those of the testbenches.
+
+| Condition | Value |
+|---|---|
+| VIN | 3.0 to 3.6 V |
+| Temperature | 0 to 70 C |
+| Load on VOUT | 0 to 10 uA |
+| Output capacitor | 1 nF |
+| VIN ramp at power-up | 0 to 3.6 V in 50 us, with CLK running |
+| Process corners | typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C, resistors and capacitors high), fast_hot (ff, 3.6 V, 70 C, resistors and capacitors low) |
+
+## Electrical characteristics
+
+Every figure below comes from one sign-off run, `.ci/run` in a fresh clone of commit 16d72d3, which took 42.3 minutes on 8 cores and is recorded under Results in the aboard-halver overview.
+In every run the core (power stage and gate drive) was simulated from its extracted layout and every other block from its schematic with estimated wire loads. The table calls this netlist "extracted core".
+The mismatch points ran six fixed-seed samples at each of the three corners. Min and max are taken over every corner and sample at the stated point. Typical is the typical corner without mismatch where that run exists, and otherwise the mean of its six samples (marked "mean").
+
+| Parameter | Conditions | Min | Typical | Max | Limit | Testbench, netlist |
+|---|---|---|---|---|---|---|
+| VOUT mean | 3.3 V, 5 uA | 1.3017 V | 1.3031 V | 1.3042 V | 1.24 to 1.36 V | regulation, extracted core |
+| VOUT mean | 3.0 and 3.6 V, 0.5 and 10 uA, mismatch | 1.2972 V | | 1.3169 V | 1.24 to 1.36 V | regulation, extracted core |
+| VOUT mean | 3.0 V, 0.5 uA, mismatch | 1.3002 V | 1.3049 V (mean) | 1.3101 V | 1.24 to 1.36 V | regulation, extracted core |
+| VOUT mean | 3.0 V, 10 uA, mismatch | 1.2972 V | 1.3022 V (mean) | 1.3060 V | 1.24 to 1.36 V | regulation, extracted core |
+| VOUT mean | 3.6 V, 0.5 uA, mismatch | 1.3055 V | 1.3110 V (mean) | 1.3169 V | 1.24 to 1.36 V | regulation, extracted core |
+| VOUT mean | 3.6 V, 10 uA, with and without mismatch | 1.3020 V | 1.3061 V | 1.3137 V | 1.24 to 1.36 V | regulation, extracted core |
+| Ripple, peak to peak | 3.6 V, 10 uA, no mismatch | 19.2 mV | 19.6 mV | 23.9 mV | at most 40 mV | regulation, extracted core |
+| Ripple, peak to peak | 3.6 V, 10 uA, with and without mismatch | 18.4 mV | 19.6 mV | 24.8 mV | | regulation, extracted core |
+| Ripple, peak to peak | 3.6 V, 0.5 uA, mismatch | 18.1 mV | 20.9 mV (mean) | 23.9 mV | | regulation, extracted core |
+| Ripple, peak to peak | 3.3 V, 5 uA | 12.9 mV | 14.9 mV | 15.5 mV | | regulation, extracted core |
+| Ripple, peak to peak | 3.0 V, 0.5 and 10 uA, mismatch | 7.0 mV | | 10.5 mV | | regulation, extracted core |
+| Efficiency | 3.3 V, 5 uA | 66.0 % (fast_hot) | 69.1 % | 69.6 % (slow_cold) | at least 55 % | regulation, extracted core |
+| Efficiency | 3.0 V, 10 uA, mismatch | 70.0 % | 72.2 % (mean) | 73.1 % | | regulation, extracted core |
+| Efficiency | 3.6 V, 10 uA, with and without mismatch | 64.9 % | 66.4 % | 67.4 % | | regulation, extracted core |
+| Efficiency | 3.0 V, 0.5 uA, mismatch | 41.7 % | 53.4 % (mean) | 56.4 % | | regulation, extracted core |
+| Efficiency | 3.6 V, 0.5 uA, mismatch | 37.4 % | 48.0 % (mean) | 50.3 % | | regulation, extracted core |
+| Efficiency with the CLK energy added | 3.3 V, 5 uA | | to come from the port measurements | | | |
+| Quiescent current from VIN | 3.3 V, no load, typical, 27 C | | 110.4 nA | | at most 400 nA | quiescent, extracted core |
+| Start-up time to the VOUT window | 50 us ramp to 3.6 V, 10 uA | 46.0 us (fast_hot) | 49.1 us | 61.7 us (slow_cold) | at most 200 us | startup, extracted core |
+| Largest voltage between two terminals of a 1.8 V device | 3.6 V, start-up and 0.5 to 10 uA load step | 1.766 V (fast_hot) | | 1.825 V (S3 cascode, gate to source, slow_cold) | at most 1.98 V | stress, slow_cold and fast_hot, extracted core |
+| Phase changes per low decision | 3.0 and 3.6 V, 0.5 and 10 uA, mismatch | 1 | 1 | 1 | exactly 1 | regulation, 72 runs, extracted core |
+| Low decisions with VOUT more than 25 mV above VREF | the same | 0 | 0 | 0 | none | regulation, 72 runs, extracted core |
+
+The limits are the specification's binding rows. Efficiency counts only the power drawn from VIN, so the energy that the CLK source delivers is left out. The efficiency rows at 0.5 uA and 10 uA and the ripple rows without a limit are not judged by the specification and are given for planning.
+Note that the ripple row of the specification is judged on the three runs without mismatch. The mismatch samples at the same point reach 24.8 mV (slow_cold, sample 4).
+Every regulation figure is measured over whole cycles between two phase-B-to-A transitions, and efficiency is corrected for the change of energy in the output capacitor. Each run of the sign-off measured exactly one cycle, so every figure is that of a single cycle.
+
+The core's own configuration repeats the efficiency row on the extracted core in that run and reads the same three figures (66.0, 69.1 and 69.6 %).
+The quiescent current also meets the stretch row of at most 200 nA.
+The stretch row on stack on-resistance (at least 15 % below a statically biased stack, typical, schematic) is missed at 1.9 % in the stack_ron testbench of the same run, because each cascode gate returns to its tap within a few microseconds of a phase change.
+
+Start-up was also run outside CI with six mismatch samples at each corner (`make startup-mismatch`, schematic netlist). The worst of those 18 runs reached the window at 68.6 us (slow_cold, sample 2).
+
+### Model figures
+
+The Python model of regulation error, ripple, efficiency and output noise is not in this datasheet yet. Its figures will name the model bench and the corner they were made at.
+
+| Figure | Conditions | Value | Source |
+|---|---|---|---|
+| Model efficiency | 3.3 V, 5 uA, typical | to come from the model bench | model |
+| Model efficiency minus transistor efficiency | 3.3 V, 5 uA, typical | to come from the model bench (limit at most 3 points) | model against regulation, extracted core |
+| Model VOUT mean and ripple over load and VIN | 0.5 to 10 uA, 3.0 to 3.6 V | to come from the model bench | model |
+| Output noise | 0.5 to 10 uA | to come from the model bench | estimate from .noise |
+
+ngspice has no periodic noise analysis and its devices make no noise in a transient. The output noise of halver will therefore be given as an estimate from .noise on the comparator and the blocks around it, and it is labelled as such wherever it appears.
+The model's plots (`doc/model_efficiency.png` and `doc/model_vout_ripple.png`) will be placed here.
+
+## Plots
+
+### VOUT and ripple against load and VIN
+
+![VOUT mean and ripple against load and VIN](regulation.png)
+
+This plot shows every regulation run of the sign-off run named above (78 runs, three corners, extracted core). Large markers are runs without mismatch and small markers are mismatch samples.
+The dotted lines mark the VOUT window and the ripple limit, which the specification sets at 10 uA and 3.6 V.
+`make plots` draws it with `scripts/plots.py` from `values.csv` and the post-processing log of each regulation run in `build/signoff/halver/spec/`. It first checks that every VOUT and ripple figure of `values.csv` equals the one its run printed, and fails if the folder or any run is missing.
+
+### Start-up
+
+![Start-up at typical, 3.6 V, 10 uA](startup.png)
+
+This waveform comes from a run of its own, which `make plots` starts. It is the startup testbench at typical with VIN ramped to 3.6 V in 50 us and a 10 uA load, on the extracted core.
+It is drawn from the present design, not from the sign-off run named above. The core has been redrawn since that run with each gate-bias and park resistor as one straight segment, and every simulation now uses the KLU solver.
+In its run VOUT entered the window at SETTLE us, against 49.1 us in the sign-off run, and the transient took CPU CPU seconds.
+READY rises when VOUT reaches about 1.1 V, and the converter then takes VOUT into its window within a few clock cycles. The lower panel shows VOUT against the window of 1.24 to 1.36 V.
+
+## Layout
+
+The layout covers the core (power stage and gate drive). The other blocks have no layout yet and are simulated from their schematics.
+In the sign-off run named above the core measured 367.9 um by 188.5 um (69,358 um2, `core.area_um2`). It had no DRC error in the PDK's KLayout deck or in Magic, and netgen matched its 50 devices and 18 ports to the schematic.
+The present drawing, with one segment for each core resistor, measures 366.9 um by 183.6 um as written by `make layout`. It has not been through a whole sign-off run yet.
+
+![Core layout](core_layout.png)
+
+The transistors stand in one row with three deep n-wells, and the MIM capacitors in a row above, with the 4 x 4 array of the flying capacitor at the right end and its bottom plates on CB.
+One metal3 channel between the rows carries every net.
+
+## Using halver in a design
+
+halver is delivered as SPICE subcircuits, one for each block, and the top level `halver` in `spice/halver.spice`.
+
+| Subcircuit | File | Ports |
+|---|---|---|
+| halver | `spice/halver.spice` | VIN VOUT VREF CLK GND |
+| core | `spice/core.spice` | VIN VOUT GND CT CB ON1 ON2 ON3 ON4 ON1B ON3B ON4B B1 B2 B3 B4 RDYH NRDYH |
+| power_stage | `spice/power_stage.spice` | VIN VOUT GND CT CB G1 G1C G2 G2C G3 G3C G4 G4C RDYH NRDYH |
+| gate_drive | `spice/gate_drive.spice` | ON1 ON2 ON3 ON4 ON1B ON3B ON4B B1 B2 B3 B4 VIN VOUT GND G1 G1C G2 G2C G3 G3C G4 G4C RDYH NRDYH |
+| bias | `spice/bias.spice` | VIN GND B1 B2 B3 B4 |
+| precharge | `spice/precharge.spice` | VIN VOUT VREF GND READY RDYH NRDYH |
+| comparator | `spice/comparator.spice` | VOUT VREF STROBE LOW GND |
+| pfm | `spice/pfm.spice` | CLK LOW READY STROBE PH VOUT GND |
+| nonoverlap | `spice/nonoverlap.spice` | PH READY ON1 ON2 ON3 ON4 ON1B ON2B ON3B ON4B VOUT GND |
+
+The block schematics carry junction areas and estimated wire loads. To simulate the drawn core in place of its schematic, run `signoff extract signoff/core.toml` and include `build/extracted/core.spice` in place of `spice/core.spice`, `spice/power_stage.spice` and `spice/gate_drive.spice`.
+
+### With signoff
+
+The simplest way to simulate halver is through `signoff sim`, which supplies the PDK models of the corner, the temperature, the seed, the simulator options and the cells (with the extracted core once `make layout` has drawn it):
+
+```
+make layout
+signoff sim signoff/halver.toml startup --corner typical -j 1 --out build/sim/startup
+```
+
+The testbenches in `benches/` show how halver must be driven and loaded. Each feeds VREF and CLK through their source resistors, loads VOUT with 1 nF and a current sink, and ramps or holds VIN.
+
+| Testbench | What it shows |
+|---|---|
+| regulation | mean VOUT, ripple, efficiency and phase changes per decision over whole cycles, started near the steady state |
+| quiescent | current from VIN at no load over one whole cycle |
+| startup | VIN ramp of 50 us at 10 uA and the time until VOUT stays in its window |
+| stress | largest voltage between two terminals of every 1.8 V device through start-up and load steps |
+| stack_ron | the S1 stack driven about its bias against the same stack at static bias |
+
+`signoff help spec` describes the options of `signoff sim`, such as `--at vdd=3.0` for another supply.
+
+### In your own deck
+
+To simulate halver in a plain ngspice deck, include the kit's model library at the corner you need and every block file, then instantiate the top level:
+
+```
+.lib <PDK_ROOT>/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include spice/power_stage.spice
+.include spice/gate_drive.spice
+.include spice/core.spice
+.include spice/bias.spice
+.include spice/precharge.spice
+.include spice/comparator.spice
+.include spice/pfm.spice
+.include spice/nonoverlap.spice
+.include spice/halver.spice
+
+Xconv vin vout vref clk 0 halver
+```
+
+Run every deck with `reltol=1e-4` and `chgtol=1e-15`, with `method=gear` and a maximum time step of 50 ns. At the default tolerances the latches of the comparator and the phase toggle can jump to the other state within one time step, which gives false decisions.
+Run ngspice single-threaded (`set num_threads=1`) to keep runs repeatable, and take idle current from a transient, because a failed operating point falls back to a transient one and can leave the latches metastable.
+The kit's res_xhigh_po model is slow in ngspice, and a regulation record costs about 1.7 s of CPU per CLK edge (typical, schematic).
+
+## Regenerating the plots
+
+| Command | Does |
+|---|---|
+| `make signoff` | the whole sign-off, which leaves `build/signoff/halver/spec/` for the regulation plot |
+| `make plots` | draws `doc/regulation.png` from that folder, runs the startup testbench at typical and draws `doc/startup.png` |
+| `make plots PLOT_SPEC=FOLDER` | reads the regulation runs from another sign-off folder |
+| `make layout-png` | draws `doc/core_layout.png` from `build/gds/core.gds` |
+
+`make plots` fails if the sign-off folder, its `values.csv` or any regulation run is missing, and if the startup run fails. No waveform is committed.
