@@ -85,10 +85,10 @@ layout-png: build/gds/core.gds
 
 # Datasheet plots
 # The regulation plot reads the last whole sign-off run, which make signoff leaves in
-# build/signoff; the start-up waveform comes from a run of its own (about 10 CPU minutes).
+# build/signoff. The start-up waveform comes from a run of its own.
 PLOT_SPEC ?= build/signoff/halver/spec
 
-plots: layout
+plots: setup layout
 	$(PYTHON) scripts/plots.py regulation $(PLOT_SPEC) doc/regulation.png
 	signoff sim signoff/halver.toml startup --corner typical -j 1 --out build/plots/startup
 	$(PYTHON) scripts/plots.py startup build/plots/startup doc/startup.png

@@ -48,7 +48,7 @@ These port loads are not measured yet. They will come from the port measurements
 
 ## Operating conditions
 
-Every figure in this datasheet holds only under the conditions below, which are those of the testbenches.
+halver is specified for the conditions below, and its testbenches apply them. The figures in this datasheet were simulated at the three process corners of the last row, not at every combination of the ranges.
 
 | Condition | Value |
 |---|---|
@@ -111,7 +111,7 @@ The Python model of regulation error, ripple, efficiency and output noise is not
 | Model VOUT mean and ripple over load and VIN | 0.5 to 10 uA, 3.0 to 3.6 V | to come from the model bench | model |
 | Output noise | 0.5 to 10 uA | to come from the model bench | estimate from .noise |
 
-ngspice has no periodic noise analysis and its devices make no noise in a transient. The output noise of halver will therefore be given as an estimate from .noise on the comparator and the blocks around it, and it is labelled as such wherever it appears.
+ngspice has no periodic noise analysis and its devices make no noise in a transient. The output noise of halver will therefore be an estimate from .noise, and it is labelled as such wherever it appears.
 The model's plots (`doc/model_efficiency.png` and `doc/model_vout_ripple.png`) will be placed here.
 
 ## Plots
