@@ -122,7 +122,8 @@ The model's plots (`doc/model_efficiency.png` and `doc/model_vout_ripple.png`) w
 
 This plot shows every regulation run of the sign-off run named above (78 runs, three corners, extracted core). Large markers are runs without mismatch and small markers are mismatch samples.
 The dotted lines mark the VOUT window and the ripple limit, which the specification sets at 10 uA and 3.6 V.
-`make plots` draws it with `scripts/plots.py` from `values.csv` and the post-processing log of each regulation run in `build/signoff/halver/spec/`. It first checks that every VOUT and ripple figure of `values.csv` equals the one its run printed, and fails if the folder or any run is missing.
+`scripts/plots.py` drew it from `values.csv` and the post-processing log of each regulation run that the sign-off run left in `build/signoff/halver/spec/`. It first checks that every VOUT and ripple figure of `values.csv` equals the one its run printed, and it fails if the folder, the table or any run is missing.
+`make plots` draws it again from whatever sign-off run that folder holds, so check the run before you commit a new plot.
 
 ### Start-up
 
@@ -185,7 +186,7 @@ The testbenches in `benches/` show how halver must be driven and loaded. Each fe
 
 ### In your own deck
 
-To simulate halver in a plain ngspice deck, include the kit's model library at the corner you need and every block file, then instantiate the top level:
+To simulate halver in a plain ngspice deck, copy the kit's `<PDK_ROOT>/sky130A/libs.tech/combined/spinit` to `.spiceinit` in the folder where ngspice runs. Then include the kit's model library at the corner you need and every block file, and instantiate the top level:
 
 ```
 .lib <PDK_ROOT>/sky130A/libs.tech/combined/sky130.lib.spice tt
