@@ -130,15 +130,15 @@ The dotted lines mark the VOUT window and the ripple limit, which the specificat
 ![Start-up at typical, 3.6 V, 10 uA](startup.png)
 
 This waveform comes from a run of its own, which `make plots` starts. It is the startup testbench at typical with VIN ramped to 3.6 V in 50 us and a 10 uA load, on the extracted core.
-It is drawn from the present design, not from the sign-off run named above. The core has been redrawn since that run with each gate-bias and park resistor as one straight segment, and every simulation now uses the KLU solver.
-In this run VOUT entered its window at 49.1 us, the same figure as in the sign-off run, and the transient took 468 CPU seconds.
+It is drawn from the design of commit 9491967, not from the sign-off run named above. Since that run the core has been redrawn with each gate-bias and park resistor as one straight segment, every simulation uses the KLU solver at reltol 2e-4, and the startup testbench stops at 100 us.
+In this run VOUT entered its window at 49.1 us, the same figure as in the sign-off run, and the transient took 252 CPU seconds.
 READY rises when VOUT reaches about 1.1 V, and the converter then takes VOUT into its window within a few clock cycles. The lower panel shows VOUT against the window of 1.24 to 1.36 V.
 
 ## Layout
 
 The layout covers the core (power stage and gate drive). The other blocks have no layout yet and are simulated from their schematics.
-In the sign-off run named above the core measured 367.9 um by 188.5 um (69,358 um2, `core.area_um2`). It had no DRC error in the PDK's KLayout deck or in Magic, and netgen matched its 50 devices and 18 ports to the schematic.
-The present drawing, with one segment for each core resistor, measures 366.9 um by 183.6 um as written by `make layout`. It has not been through a whole sign-off run yet.
+The core as drawn now measures 366.9 um by 183.6 um (67,343 um2, `core.area_um2` of `signoff run signoff/core.toml` in the `.ci/run` of commit 46ef930). In that run it had no DRC error in the PDK's KLayout deck or in Magic, and netgen matched its 50 devices and 18 ports to the schematic.
+In the sign-off run that the electrical characteristics come from, each core resistor was still drawn as two segments and the core measured 367.9 um by 188.5 um (69,358 um2).
 
 ![Core layout](core_layout.png)
 
@@ -203,7 +203,7 @@ To simulate halver in a plain ngspice deck, copy the kit's `<PDK_ROOT>/sky130A/l
 Xconv vin vout vref clk 0 halver
 ```
 
-Run every deck with `reltol=1e-4` and `chgtol=1e-15`, with `method=gear` and a maximum time step of 50 ns. At the default tolerances the latches of the comparator and the phase toggle can jump to the other state within one time step, which gives false decisions.
+Run every deck with the simulator options that `signoff/halver.toml` sets under `[spice]`, with `method=gear` and a maximum time step of 50 ns. At the default tolerances the latches of the comparator and the phase toggle can jump to the other state within one time step, which gives false decisions.
 Run ngspice single-threaded (`set num_threads=1`) to keep runs repeatable, and take idle current from a transient, because a failed operating point falls back to a transient one and can leave the latches metastable.
 The kit's res_xhigh_po model is slow in ngspice, and a regulation record costs about 1.7 s of CPU per CLK edge (typical, schematic).
 
