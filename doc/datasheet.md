@@ -206,6 +206,7 @@ Xconv vin vout vref clk 0 halver
 Run every deck with the simulator options that `signoff/halver.toml` sets under `[spice]`, with `method=gear` and a maximum time step of 50 ns. At the default tolerances the latches of the comparator and the phase toggle can jump to the other state within one time step, which gives false decisions.
 Run ngspice single-threaded (`set num_threads=1`) to keep runs repeatable, and take idle current from a transient, because a failed operating point falls back to a transient one and can leave the latches metastable.
 The kit's res_xhigh_po model is slow in ngspice, and a regulation record costs about 1.7 s of CPU per CLK edge (typical, schematic).
+A deck of this form was run for 3 us at tt on the schematics to check that it loads and simulates. No figure in this datasheet comes from it.
 
 ## Regenerating the plots
 
@@ -217,3 +218,12 @@ The kit's res_xhigh_po model is slow in ngspice, and a regulation record costs a
 | `make layout-png` | draws `doc/core_layout.png` from `build/gds/core.gds` |
 
 `make plots` fails if the sign-off folder, its `values.csv` or any regulation run is missing, and if the startup run fails. No waveform is committed.
+
+## Not yet covered
+
+The following has not been run for this datasheet, and the places marked "to come" above stand for it:
+
+- the Python model, its efficiency against the transistors, its VOUT and ripple over load and VIN, and the output noise estimate from .noise
+- the loads of the CLK and VREF ports, and the efficiency with the CLK energy added
+- a whole sign-off run of the present design, so the electrical characteristics still come from the run of commit 16d72d3
+- layout of every block other than the core, which are simulated from their schematics with estimated wire loads
