@@ -130,7 +130,7 @@ The dotted lines mark the VOUT window and the ripple limit, which the specificat
 ![Start-up at typical, 3.6 V, 10 uA](startup.png)
 
 This waveform comes from a run of its own, which `make plots` starts. It is the startup testbench at typical with VIN ramped to 3.6 V in 50 us and a 10 uA load, on the extracted core.
-It is drawn from the design of commit 9491967, not from the sign-off run named above. Since that run the core has been redrawn with each gate-bias and park resistor as one straight segment, every simulation uses the KLU solver at reltol 2e-4, and the startup testbench stops at 100 us.
+It is drawn from the design of commit 9491967, not from the sign-off run named above. In that commit the core is drawn with each gate-bias and park resistor as one straight segment, the simulations use the KLU solver at reltol 2e-4, and the startup record ends at 100 us.
 In this run VOUT entered its window at 49.1 us, the same figure as in the sign-off run, and the transient took 252 CPU seconds.
 READY rises when VOUT reaches about 1.1 V, and the converter then takes VOUT into its window within a few clock cycles. The lower panel shows VOUT against the window of 1.24 to 1.36 V.
 
