@@ -163,6 +163,10 @@ def regulation(time, vout, vin, ivin, phase, low, iload, cout, settle=0.0,
     vout_start, vout_stop = vout_clipped[0], vout_clipped[-1]
     energy_out = (iload * integral(time, vout, window.start, window.stop)
                   + 0.5 * cout * (vout_stop**2 - vout_start**2))
+    if energy_out <= 0:
+        raise MeasureError(f"the load and Cout take {energy_out:g} J in the window")
+    if energy_out > energy_in:
+        raise MeasureError(f"the load and Cout take {energy_out:g} J, more than the {energy_in:g} J from VIN")
 
     # Count phase changes and low decisions
     changes = (count_in(logic_edges(time, phase, vout, rising=True), window)

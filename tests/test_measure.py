@@ -168,6 +168,14 @@ def test_window_needs_a_steady_decision(converter):
                            ILOAD, COUT, strobe=20e-6)
 
 
+# Efficiency outside 0 to 100 % is a broken record, never a figure
+@pytest.mark.parametrize("iload, message", [(-5e-6, "take -"), (5e-3, "more than the")])
+def test_efficiency_out_of_range_fails(converter, iload, message):
+    record = converter(IDLE, CURRENTS)
+    with pytest.raises(MeasureError, match=message):
+        regulate(record, 0.0, iload=iload)
+
+
 def test_window_needs_live_vout(converter):
     record = converter(IDLE, CURRENTS, vout_start=0.4)
     with pytest.raises(MeasureError, match="VOUT falls"):
