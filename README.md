@@ -33,7 +33,7 @@ Regulation is pulse-frequency: a StrongARM comparator is strobed at each edge of
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a fresh clone (42.3 minutes on 8 cores).
+Every figure below comes from one run of `.ci/run` in a fresh clone of commit 6da5e32 (24.2 minutes on 8 cores).
 In every row the core (power stage and gate drive) is simulated from its extracted layout and the other blocks from their schematics, with their estimated wire loads. signoff labels such a mixed netlist "schematic".
 Row 2 is also judged in `signoff/core.toml`, whose only row it is. Mismatch rows use six fixed-seed samples at each corner.
 
@@ -41,17 +41,17 @@ Row 2 is also judged in `signoff/core.toml`, whose only row it is. Mismatch rows
 |---|---|---|---|---|---|
 | function_typical, VOUT mean at 3.3 V, 5 uA | 1.24 to 1.36 V | 1.3031 V | 57 mV | regulation, typical, extracted core | met |
 | function, VOUT mean at 3.3 V, 5 uA | 1.24 to 1.36 V | 1.3017 to 1.3042 V | 56 mV | regulation, three corners, extracted core | met |
-| vout_mean (row 1), 0.5 and 10 uA, 3.0 and 3.6 V, mismatch | 1.24 to 1.36 V | 1.2972 to 1.3169 V | 43 mV | regulation, three corners, 72 runs, extracted core | met |
-| efficiency (row 2), 5 uA, 3.3 V | at least 55 % | 66.0 % (fast_hot), 69.1 % (typical), 69.6 % (slow_cold) | 11.0 points | regulation, three corners, extracted core | met |
-| efficiency (row 2), core configuration | at least 55 % | 66.5 % (fast_hot), 69.6 % (typical), 70.1 % (slow_cold) | 11.5 points | regulation in `signoff/core.toml`, extracted core | met, SIGNOFF PASS |
-| iq (row 3), no load, 3.3 V | at most 400 nA | 110.4 nA | 290 nA | quiescent, typical, extracted core | met |
-| stress (row 4), 3.6 V, start-up and load step | at most 1.98 V | 1.825 V (S3 cascode, gate to source, slow_cold); 1.766 V (S1 cascode, gate to source, fast_hot) | 155 mV | stress, slow_cold and fast_hot, extracted core | met |
+| vout_mean (row 1), 0.5 and 10 uA, 3.0 and 3.6 V, mismatch | 1.24 to 1.36 V | 1.2972 to 1.3168 V | 43 mV | regulation, three corners, 72 runs, extracted core | met |
+| efficiency (row 2), 5 uA, 3.3 V | at least 55 % | 66.3 % (fast_hot), 69.4 % (typical), 69.9 % (slow_cold) | 11.3 points | regulation, three corners, extracted core | met |
+| efficiency (row 2), core configuration | at least 55 % | 66.3 % (fast_hot), 69.4 % (typical), 69.9 % (slow_cold) | 11.3 points | regulation in `signoff/core.toml`, extracted core | met, SIGNOFF PASS |
+| iq (row 3), no load, 3.3 V | at most 400 nA | 110.2 nA | 290 nA | quiescent, typical, extracted core | met |
+| stress (row 4), 3.6 V, start-up and load step | at most 1.98 V | 1.823 V (S3 cascode, gate to source, slow_cold, full-load start-up); 1.769 V (S1 cascode, gate to source, fast_hot, 28 us after the step back to 0.5 uA) | 157 mV | stress, slow_cold and fast_hot, extracted core | met |
 | startup (row 5), 50 us ramp to 3.6 V, 10 uA | at most 200 us | 61.7 us (slow_cold), 49.1 us (typical), 46.0 us (fast_hot) | 138 us | startup, three corners, extracted core | met |
 | ripple (row 6), 10 uA, 3.6 V | at most 40 mV | 23.9 mV (slow_cold) | 16 mV | regulation, three corners, extracted core | met |
 | one phase change per low decision | exactly 1 | 1 in all 72 runs | | regulation, three corners, mismatch, extracted core | met |
 | low decisions more than 25 mV above VREF | none | 0 in all 72 runs | | regulation, three corners, mismatch, extracted core | met |
 | stack_ron (stretch) | at least 15 % | 1.9 % (18.2 % during the packet, 1.9 % after a 20 us hold) | | stack_ron, typical, schematic | missed (stretch) |
-| iq_stretch (stretch) | at most 200 nA | 110.4 nA | 90 nA | quiescent, typical, extracted core | met |
+| iq_stretch (stretch) | at most 200 nA | 110.2 nA | 90 nA | quiescent, typical, extracted core | met |
 | model_efficiency | at most 3 points | no model yet | | none | open |
 
 The core passes DRC with no error in the kit's KLayout deck and in Magic, and netgen matches it to its schematic (50 devices, 18 ports).
@@ -62,21 +62,22 @@ The block testbenches were also run once at the crossings of the supply, tempera
 
 ## CI time
 
-`.ci/run` took 42.3 minutes on 8 cores, and its simulations ran 239.8 minutes, added run by run.
-Both are over the 30 minutes and 200 simulation minutes that CI aims at, and on a 2-core machine the run would take about two hours. This is listed as open.
+`.ci/run` took 24.2 minutes on 8 cores (1451 s, commit 6da5e32), and its simulations took 156.5 CPU minutes.
+The table adds up the CPU time that ngspice reports for each transient (`rusage time` in every testbench, read by `scripts/sim_minutes.py`). On a 2-core machine the same work takes about 80 minutes of simulation.
 
-| Configuration and bench | Runs | Simulation minutes |
+| Configuration and bench | Runs | Simulation CPU minutes |
 |---|---|---|
-| core/regulation | 3 | 3.4 |
-| halver/quiescent | 1 | 15.2 |
-| halver/regulation | 78 | 148.0 |
+| core/regulation | 3 | 1.8 |
+| halver/quiescent | 1 | 10.2 |
+| halver/regulation | 78 | 110.2 |
 | halver/stack_ron | 1 | 0.4 |
-| halver/startup | 3 | 27.8 |
-| halver/stress | 2 | 44.9 |
-| all | 88 | 239.8 |
+| halver/startup | 3 | 16.5 |
+| halver/stress | 2 | 17.3 |
+| all | 88 | 156.5 |
 
-signoff starts the quiescent, stress and startup runs after the last regulation run, so the two stress runs (22 minutes each) add their whole length to the wall time.
-Each lever below was measured alone on one testbench at one corner, on a machine shared with other simulations.
+signoff starts the runs in the order of the locked rows, so the quiescent, stress and startup runs begin after the 75 regulation runs of rows 1 and 2 (13.9 minutes into that run). The quiescent run (one no-load cycle of 245 us) then sets the end.
+The CPU time of a run depends on how many runs share the machine. The same light-load regulation run took 200 s of CPU alone and 315 s beside seven others.
+Each lever below was measured alone on one testbench at one corner. The first group was measured on the schematic core, the second on the extracted core.
 
 | Lever | Testbench, corner, netlist | Before | After |
 |---|---|---|---|
@@ -87,7 +88,14 @@ Each lever below was measured alone on one testbench at one corner, on a machine
 | maximum step 50 ns in place of 20 ns | the same | 56.9 s | 52.2 s |
 | reltol 3e-4 in place of 1e-4 | regulation, typical, 3.6 V, 10 uA, 24 us, schematic | 97 s, 16,052 time points | 71 s, 11,016 time points, dropped because the toggle glitched on the extracted core |
 | reltol 1e-3 | regulation, typical, 3.6 V, 0.5 uA, 20 us, schematic | 49 s | 31 s, dropped because the latches flipped |
-| startup stops at 130 us once VOUT has stayed in its window since 80 us | startup, slow_cold, schematic | 250 us record | 130 us record |
+| each core resistor one straight segment (6 res_xhigh_po instances in place of 12) | regulation, typical, 3.6 V, 0.5 uA, sample 1, 10 us, extracted core | 46.5 s | 41.8 s |
+| KLU in place of the default solver | the same, whole record (84.7 us) | 320 s | 299 s, same figures to 5 digits |
+| reltol 2e-4 in place of 1e-4, with KLU | the same | 200 s | 148 s, same VOUT to 5 digits, efficiency 0.15 points apart |
+| stress records of 120, 70 and 75 us, load steps at 65 and 80 us | stress, slow_cold and fast_hot | 3 x 150 us | 265 us |
+| startup stops at 120 us once VOUT has stayed in its window since 70 us | startup | 250 us record | 120 us record |
+| the core's configuration on one core beside the halver runs | `.ci/run` | 16 simulations at the start | 9 |
+
+Trapezoidal integration was also tried and dropped (26 % fewer time points, but efficiency moved by 0.5 points and the rule rang on the Cfly transfer before). `doc/failures.md` has the details, among them why every resistor instance costs about 2 % of a run and why KLU needs `noopiter`.
 
 ## Core layout
 
@@ -170,7 +178,7 @@ These targets run outside CI:
 | `benches/` | the ngspice testbenches that signoff runs (regulation, quiescent, startup, stress, stack_ron) |
 | `benches/blocks/` | block testbenches and their configuration, outside CI |
 | `halver/` | measurement code called after each testbench (efficiency, ripple, settling, terminal stress, decision counts) |
-| `scripts/` | setup and the table of simulation minutes |
+| `scripts/` | setup and the table of simulation CPU minutes |
 | `tests/` | pytest cases for the measurement code; `tests/cases/` holds their inputs, `tests/faults/` the planted layout fault |
 | `signoff/` | the sign-off configurations, the locked limits and the list of open items |
 | `doc/` | design review, design failures, crossings, stack on-resistance notes, layout picture |
