@@ -21,6 +21,9 @@ Regulation is pulse-frequency: a StrongARM comparator is strobed at each edge of
  VOUT ◄── every block of the low-voltage domain is supplied from VOUT
 ```
 
+The datasheet (`doc/datasheet.md`) is the guide for a designer who integrates halver: ports and their loads, operating conditions, results over corners and mismatch, the model's curves and noise estimate, and how to simulate halver in a design.
+The Python model and its parameters are described in `doc/model.md`.
+
 ## Ports
 
 | Port | Direction | Range | Notes |
@@ -168,6 +171,9 @@ These targets run outside CI:
 | `make crossings` | the shortest testbench of each block at the four crossings of the ranges |
 | `make startup-mismatch` | the startup testbench at 10 uA with six mismatch samples at each corner (about 5 CPU hours) |
 | `make layout-png` | the layout picture in `doc/` |
+| `make model` | the model bench at typical and the model curves in `doc/`, with the transistor points of the last `make signoff` |
+| `make plots` | the datasheet plots: the model curves, VOUT and ripple from the last `make signoff`, and a start-up waveform from a run of its own |
+| `make ports` | the CLK and VREF port loads at the three corners (`benches/blocks/ports_tb.sp`), recorded in `doc/ports.md` |
 
 ## Layout of the repository
 
@@ -176,9 +182,10 @@ These targets run outside CI:
 | `spice/` | one subcircuit a block: power_stage, gate_drive, bias, precharge, comparator, pfm, nonoverlap, and the levels core and halver |
 | `layout/` | the klayout.db script of the core, the Magic script that writes the PDK's device cells, the picture script |
 | `benches/` | the ngspice testbenches that signoff runs (regulation, quiescent, startup, stress, stack_ron) |
+| `benches/model/` | the block decks of the model bench |
 | `benches/blocks/` | block testbenches and their configuration, outside CI |
-| `halver/` | measurement code called after each testbench (efficiency, ripple, settling, terminal stress, decision counts) |
-| `scripts/` | setup and the table of simulation CPU minutes |
-| `tests/` | pytest cases for the measurement code; `tests/cases/` holds their inputs, `tests/faults/` the planted layout fault |
+| `halver/` | measurement code called after each testbench (efficiency, ripple, settling, terminal stress, decision counts), the Python model, its bench and its plots |
+| `scripts/` | setup, the table of simulation CPU minutes and the datasheet plots |
+| `tests/` | pytest cases for the measurement code and the model; `tests/cases/` holds their inputs, `tests/faults/` the planted layout and circuit faults |
 | `signoff/` | the sign-off configurations, the locked limits and the list of open items |
-| `doc/` | design review, design failures, crossings, stack on-resistance notes, layout picture |
+| `doc/` | datasheet, model, port loads, design review, design failures, crossings, stack on-resistance notes, plots and layout picture |
