@@ -37,7 +37,7 @@ signoff: setup layout
 	  [ "$$code" = 0 ] || status=1; \
 	done; \
 	echo "== simulation CPU minutes, from each run's log"; \
-	$(PYTHON) scripts/sim_minutes.py build/signoff/*/spec || status=1; \
+	$(PYTHON) scripts/sim_minutes.py build/signoff/*/spec $$(ls -d build/signoff/*/faults/*/run/spec 2>/dev/null) || status=1; \
 	echo "== open items (signoff/pending)"; \
 	cat signoff/pending; \
 	exit $$status

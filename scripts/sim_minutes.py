@@ -23,6 +23,16 @@ def run_seconds(folder):
         raise SystemExit(f"sim_minutes: {log} has an unreadable 'Total analysis time' line") from None
 
 
+def label_of(spec):
+    """Configuration, and fault where there is one, from build/signoff/NAME/spec or .../NAME/faults/FAULT/run/spec."""
+    parts = list(spec.parts)
+    if "signoff" in parts:
+        parts = parts[len(parts) - parts[::-1].index("signoff"):]
+    else:
+        parts = parts[-2:]
+    return "/".join(part for part in parts if part not in ("spec", "run"))
+
+
 def main(argv):
     if not argv:
         print("usage: python3 scripts/sim_minutes.py SPEC_FOLDER [SPEC_FOLDER ...]", file=sys.stderr)
@@ -36,7 +46,7 @@ def main(argv):
             print(f"sim_minutes: no runs under {spec}", file=sys.stderr)
             return 1
         for deck in runs:
-            bench = f"{spec.parent.name}/{deck.parent.parent.name}"
+            bench = f"{label_of(spec)}/{deck.parent.parent.name}"
             totals[bench][0] += 1
             totals[bench][1] += run_seconds(deck.parent)
 

@@ -86,6 +86,19 @@ def test_command_bench_without_cpu_line_fails(tmp_path):
     assert "command.log" in err
 
 
+# A fault's own runs are counted under the fault
+def test_fault_runs(tmp_path):
+    spec = tmp_path / "build" / "signoff" / "halver" / "spec"
+    fault = tmp_path / "build" / "signoff" / "halver" / "faults" / "fault-circuit-1" / "run" / "spec"
+    make_run(spec, "regulation", "typical", "Total analysis time (seconds) = 120\n")
+    make_run(fault, "regulation", "typical", "Total analysis time (seconds) = 60\n")
+    code, rows, _ = table(spec, fault)
+    assert code == 0
+    assert rows["halver/regulation"] == (1, 2.0)
+    assert rows["halver/faults/fault-circuit-1/regulation"] == (1, 1.0)
+    assert rows["all"] == (2, 3.0)
+
+
 def test_no_runs_fails(tmp_path):
     code, _, err = table(tmp_path)
     assert code != 0
