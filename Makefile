@@ -71,11 +71,12 @@ startup-mismatch:
 # model bench run below and the transistor points of the last 'make signoff'.
 MODEL_RUN := build/model
 VALUES := build/signoff/halver/spec/values.csv
+VALUES_SOURCE ?= $(VALUES)
 
 model: setup layout
 	@test -f $(VALUES) || { echo "model: $(VALUES) is missing, run 'make signoff' first"; exit 1; }
 	signoff sim signoff/halver.toml model --corner typical -j 1 --out $(MODEL_RUN)
-	$(PYTHON) -m halver.model_plot --run $(MODEL_RUN) --values $(VALUES) --out doc
+	$(PYTHON) -m halver.model_plot --run $(MODEL_RUN) --values $(VALUES) --source "$(VALUES_SOURCE)" --out doc
 
 # Run the CLK and VREF port-load testbench at each sign-off corner
 ports:

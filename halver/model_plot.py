@@ -79,7 +79,7 @@ def point_label(vin, netlist):
     return f"transistors ({where}), VIN {vin} V"
 
 
-def plot(parameters_path, values, out, run):
+def plot(parameters_path, values, out, run, source=None):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -93,7 +93,7 @@ def plot(parameters_path, values, out, run):
     table = curves(converter, loads)
     for vin in VINS:
         print(f"model_plot: VIN {vin} V regulates up to {converter.largest_load(vin) * 1e6:.1f} uA")
-    note = caption(run, values)
+    note = caption(run, source or values)
     written = []
 
     # Efficiency
@@ -150,11 +150,12 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="output folder of the model bench run")
     parser.add_argument("--values", required=True, help="values.csv of a signoff run of signoff/halver.toml")
     parser.add_argument("--out", default="doc")
+    parser.add_argument("--source", help="the sign-off run that wrote values.csv, for the caption (default: its path)")
     arguments = parser.parse_args(argv)
     try:
         parameters = find_parameters(arguments.run)
         print(f"model_plot: parameters from {parameters}")
-        for path in plot(parameters, arguments.values, arguments.out, arguments.run):
+        for path in plot(parameters, arguments.values, arguments.out, arguments.run, arguments.source):
             print(f"model_plot: wrote {path}")
     except (PlotError, ModelError) as error:
         print(f"model_plot: {error}", file=sys.stderr)

@@ -36,7 +36,7 @@ The Python model and its parameters are described in `doc/model.md`.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a fresh clone of commit 6da5e32 (24.2 minutes on 8 cores).
+Every figure below comes from one run of `.ci/run` in a fresh clone of commit 62949f2 (23.4 minutes on 8 cores). Both configurations ended with SIGNOFF PASS.
 In every row the core (power stage and gate drive) is simulated from its extracted layout and the other blocks from their schematics, with their estimated wire loads. signoff labels such a mixed netlist "schematic".
 Row 2 is also judged in `signoff/core.toml`, whose only row it is. Mismatch rows use six fixed-seed samples at each corner.
 
@@ -55,30 +55,33 @@ Row 2 is also judged in `signoff/core.toml`, whose only row it is. Mismatch rows
 | low decisions more than 25 mV above VREF | none | 0 in all 72 runs | | regulation, three corners, mismatch, extracted core | met |
 | stack_ron (stretch) | at least 15 % | 1.9 % (18.2 % during the packet, 1.9 % after a 20 us hold) | | stack_ron, typical, schematic | missed (stretch) |
 | iq_stretch (stretch) | at most 200 nA | 110.2 nA | 90 nA | quiescent, typical, extracted core | met |
-| model_efficiency | at most 3 points | no model yet | | none | open |
+| model_efficiency | at most 3 points | 0.13 points (model 69.31 %, transistors 69.43 %) | 2.87 points | model bench, typical, extracted core | met |
 
 The core passes DRC with no error in the kit's KLayout deck and in Magic, and netgen matches it to its schematic (50 devices, 18 ports).
-The layout fault is caught by LVS.
+The layout fault is caught by LVS. Of the two planted circuit faults, the comparator's reference input device with its body on its tail node moves VOUT to 1.428 V and fails function_typical, and 1 pF in place of 1 fF on the S1 driver inputs costs energy that the model does not see and fails model_efficiency at 8.62 points.
 The open items, with their reasons, are listed in `signoff/pending`.
 
 The block testbenches were also run once at the crossings of the supply, temperature and passive ranges, and the startup testbench with six mismatch samples at each corner, outside CI. Every block met every budget there, and the worst start-up took 68.6 us (slow_cold, sample 2, schematic). `doc/crossings.md` has both tables.
 
 ## CI time
 
-`.ci/run` took 24.2 minutes on 8 cores (1451 s, commit 6da5e32), and its simulations took 156.5 CPU minutes.
-The table adds up the CPU time that ngspice reports for each transient (`rusage time` in every testbench, read by `scripts/sim_minutes.py`). On a 2-core machine the same work takes about 80 minutes of simulation.
+`.ci/run` took 23.4 minutes on 8 cores (1403 s, commit 62949f2), and its simulations took 148.9 CPU minutes, the planted faults' runs included.
+The table adds up the CPU time that ngspice reports for each transient (`rusage time` in every testbench and in the model bench, read by `scripts/sim_minutes.py`). On a 2-core machine the same work takes about 75 minutes of simulation.
 
 | Configuration and bench | Runs | Simulation CPU minutes |
 |---|---|---|
-| core/regulation | 3 | 1.8 |
-| halver/quiescent | 1 | 10.2 |
-| halver/regulation | 78 | 110.2 |
+| core/regulation | 3 | 1.6 |
+| halver/faults/fault-circuit-1/regulation | 1 | 1.1 |
+| halver/faults/fault-circuit-2/model | 1 | 0.7 |
+| halver/model | 1 | 0.7 |
+| halver/quiescent | 1 | 9.2 |
+| halver/regulation | 78 | 102.1 |
 | halver/stack_ron | 1 | 0.4 |
-| halver/startup | 3 | 16.5 |
-| halver/stress | 2 | 17.3 |
-| all | 88 | 156.5 |
+| halver/startup | 3 | 16.2 |
+| halver/stress | 2 | 16.9 |
+| all | 91 | 148.9 |
 
-signoff starts the runs in the order of the locked rows, so the quiescent, stress and startup runs begin after the 75 regulation runs of rows 1 and 2 (13.9 minutes into that run). The quiescent run (one no-load cycle of 245 us) then sets the end.
+signoff starts the runs in the order of the locked rows, so the quiescent, stress and startup runs begin after the 75 regulation runs of rows 1 and 2 (12.9 minutes into that run). The two planted circuit faults run after the specification and took 72 s. The quiescent run (one no-load cycle of 245 us) then sets the end.
 The CPU time of a run depends on how many runs share the machine. The same light-load regulation run took 200 s of CPU alone and 315 s beside seven others.
 Each lever below was measured alone on one testbench at one corner. The first group was measured on the schematic core, the second on the extracted core.
 

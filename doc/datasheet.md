@@ -37,14 +37,19 @@ The precharge block charges VOUT from VIN at power-up, asserts READY when VOUT f
 | CLK | input | 1 MHz, 0 to 1.3 V | 1 kOhm source, 5 ns edges, present from the start of the VIN ramp |
 | GND | ground | 0 V | also the substrate tie |
 
-These port loads are not measured yet. They will come from the port measurements and are marked here until then.
+The CLK and VREF pins load the system's clock and reference, so part of halver's work is paid there.
+The loads below come from the port-load testbench (`make ports`, `benches/blocks/ports_tb.sp`: the whole converter at VIN 3.3 V and 5 uA, every block on its schematic, three corners); `doc/ports.md` has the method.
 
-| Port load | Value |
-|---|---|
-| CLK input capacitance | to come from the port measurements |
-| CLK energy per edge | to come from the port measurements |
-| VREF input current | to come from the port measurements |
-| VREF kickback per decision | to come from the port measurements |
+| Port load | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| CLK input capacitance (charge per edge over the 1.3 V swing) | 25.4 fF | 25.7 fF | 25.4 fF |
+| CLK charge per edge | 33.0 fC | 33.4 fC | 33.0 fC |
+| CLK energy per edge from the 1 kOhm source, both edges averaged | 16.9 fJ | 17.0 fJ | 16.9 fJ |
+| VREF mean current (the precharge divider) | 13.6 nA | 11.8 nA | 15.9 nA |
+| VREF kickback, largest dip after a strobe | 3.8 mV | 3.2 mV | 4.5 mV |
+
+A CMOS clock driver cannot take back the energy that the source in the testbench recovers on the falling edge. It draws the charge per edge times 1.3 V at every rising edge, about 43 nW at 1 MHz.
+The VREF current drops about 1.4 mV across the 100 kOhm source at typical, and row 1 is measured with that drop in place.
 
 ## Operating conditions
 
@@ -61,40 +66,40 @@ halver is specified for the conditions below, and its testbenches apply them. Th
 
 ## Electrical characteristics
 
-Every figure below comes from one sign-off run, `.ci/run` in a fresh clone of commit 16d72d3, which took 42.3 minutes on 8 cores and is recorded under Results in the aboard-halver overview.
+Every figure below comes from one sign-off run, `.ci/run` in a fresh clone of commit 62949f2, which took 23.4 minutes on 8 cores and is recorded under Results in the aboard-halver overview.
 In every run the core (power stage and gate drive) was simulated from its extracted layout and every other block from its schematic with estimated wire loads. The table calls this netlist "extracted core".
 The mismatch points ran six fixed-seed samples at each of the three corners. Min and max are taken over every corner and sample at the stated point. Typical is the typical corner without mismatch where that run exists, and otherwise the mean of its six samples (marked "mean").
 
 | Parameter | Conditions | Min | Typical | Max | Limit | Testbench, netlist |
 |---|---|---|---|---|---|---|
 | VOUT mean | 3.3 V, 5 uA | 1.3017 V | 1.3031 V | 1.3042 V | 1.24 to 1.36 V | regulation, extracted core |
-| VOUT mean | 3.0 and 3.6 V, 0.5 and 10 uA, mismatch | 1.2972 V | | 1.3169 V | 1.24 to 1.36 V | regulation, extracted core |
-| VOUT mean | 3.0 V, 0.5 uA, mismatch | 1.3002 V | 1.3049 V (mean) | 1.3101 V | 1.24 to 1.36 V | regulation, extracted core |
-| VOUT mean | 3.0 V, 10 uA, mismatch | 1.2972 V | 1.3022 V (mean) | 1.3060 V | 1.24 to 1.36 V | regulation, extracted core |
-| VOUT mean | 3.6 V, 0.5 uA, mismatch | 1.3055 V | 1.3110 V (mean) | 1.3169 V | 1.24 to 1.36 V | regulation, extracted core |
+| VOUT mean | 3.0 and 3.6 V, 0.5 and 10 uA, mismatch | 1.2972 V | | 1.3168 V | 1.24 to 1.36 V | regulation, extracted core |
+| VOUT mean | 3.0 V, 0.5 uA, mismatch | 1.3002 V | 1.3050 V (mean) | 1.3101 V | 1.24 to 1.36 V | regulation, extracted core |
+| VOUT mean | 3.0 V, 10 uA, mismatch | 1.2972 V | 1.3019 V (mean) | 1.3060 V | 1.24 to 1.36 V | regulation, extracted core |
+| VOUT mean | 3.6 V, 0.5 uA, mismatch | 1.3056 V | 1.3111 V (mean) | 1.3168 V | 1.24 to 1.36 V | regulation, extracted core |
 | VOUT mean | 3.6 V, 10 uA, with and without mismatch | 1.3020 V | 1.3061 V | 1.3137 V | 1.24 to 1.36 V | regulation, extracted core |
 | Ripple, peak to peak | 3.6 V, 10 uA, no mismatch | 19.2 mV | 19.6 mV | 23.9 mV | at most 40 mV | regulation, extracted core |
-| Ripple, peak to peak | 3.6 V, 10 uA, with and without mismatch | 18.4 mV | 19.6 mV | 24.8 mV | | regulation, extracted core |
-| Ripple, peak to peak | 3.6 V, 0.5 uA, mismatch | 18.1 mV | 20.9 mV (mean) | 23.9 mV | | regulation, extracted core |
+| Ripple, peak to peak | 3.6 V, 10 uA, with and without mismatch | 18.5 mV | 19.6 mV | 24.8 mV | | regulation, extracted core |
+| Ripple, peak to peak | 3.6 V, 0.5 uA, mismatch | 18.2 mV | 20.9 mV (mean) | 23.8 mV | | regulation, extracted core |
 | Ripple, peak to peak | 3.3 V, 5 uA | 12.9 mV | 14.9 mV | 15.5 mV | | regulation, extracted core |
-| Ripple, peak to peak | 3.0 V, 0.5 and 10 uA, mismatch | 7.0 mV | | 10.5 mV | | regulation, extracted core |
-| Efficiency | 3.3 V, 5 uA | 66.0 % (fast_hot) | 69.1 % | 69.6 % (slow_cold) | at least 55 % | regulation, extracted core |
-| Efficiency | 3.0 V, 10 uA, mismatch | 70.0 % | 72.2 % (mean) | 73.1 % | | regulation, extracted core |
-| Efficiency | 3.6 V, 10 uA, with and without mismatch | 64.9 % | 66.4 % | 67.4 % | | regulation, extracted core |
-| Efficiency | 3.0 V, 0.5 uA, mismatch | 41.7 % | 53.4 % (mean) | 56.4 % | | regulation, extracted core |
-| Efficiency | 3.6 V, 0.5 uA, mismatch | 37.4 % | 48.0 % (mean) | 50.3 % | | regulation, extracted core |
-| Efficiency with the CLK energy added | 3.3 V, 5 uA | | to come from the port measurements | | | |
-| Quiescent current from VIN | 3.3 V, no load, typical, 27 C | | 110.4 nA | | at most 400 nA | quiescent, extracted core |
+| Ripple, peak to peak | 3.0 V, 0.5 and 10 uA, mismatch | 7.1 mV | | 10.5 mV | | regulation, extracted core |
+| Efficiency | 3.3 V, 5 uA | 66.3 % (fast_hot) | 69.4 % | 69.9 % (slow_cold) | at least 55 % | regulation, extracted core |
+| Efficiency | 3.0 V, 10 uA, mismatch | 70.3 % | 72.2 % (mean) | 73.7 % | | regulation, extracted core |
+| Efficiency | 3.6 V, 10 uA, with and without mismatch | 65.2 % | 66.7 % | 67.7 % | | regulation, extracted core |
+| Efficiency | 3.0 V, 0.5 uA, mismatch | 42.7 % | 51.0 % (mean) | 56.9 % | | regulation, extracted core |
+| Efficiency | 3.6 V, 0.5 uA, mismatch | 37.6 % | 45.3 % (mean) | 50.5 % | | regulation, extracted core |
+| Efficiency with the CLK energy added | 3.3 V, 5 uA | | 69.2 % | | | regulation, extracted core, with the CLK power of ports_tb at typical (schematic) |
+| Quiescent current from VIN | 3.3 V, no load, typical, 27 C | | 110.2 nA | | at most 400 nA | quiescent, extracted core |
 | Start-up time to the VOUT window | 50 us ramp to 3.6 V, 10 uA | 46.0 us (fast_hot) | 49.1 us | 61.7 us (slow_cold) | at most 200 us | startup, extracted core |
-| Largest voltage between two terminals of a 1.8 V device | 3.6 V, start-up and 0.5 to 10 uA load step | 1.766 V (fast_hot) | | 1.825 V (S3 cascode, gate to source, slow_cold) | at most 1.98 V | stress, slow_cold and fast_hot, extracted core |
+| Largest voltage between two terminals of a 1.8 V device | 3.6 V, start-up and 0.5 to 10 uA load step | 1.769 V (S1 cascode, gate to source, fast_hot) | | 1.823 V (S3 cascode, gate to source, slow_cold) | at most 1.98 V | stress, slow_cold and fast_hot, extracted core |
 | Phase changes per low decision | 3.0 and 3.6 V, 0.5 and 10 uA, mismatch | 1 | 1 | 1 | exactly 1 | regulation, 72 runs, extracted core |
 | Low decisions with VOUT more than 25 mV above VREF | the same | 0 | 0 | 0 | none | regulation, 72 runs, extracted core |
 
-The limits are the specification's binding rows. Efficiency counts only the power drawn from VIN, so the energy that the CLK source delivers is left out. The efficiency rows at 0.5 uA and 10 uA and the ripple rows without a limit are not judged by the specification and are given for planning.
+The limits are the specification's binding rows. Efficiency counts only the power drawn from VIN, as the specification's rows define it, so the energy that the CLK source delivers is left out except in the row that adds it. The efficiency rows at 0.5 uA and 10 uA and the ripple rows without a limit are not judged by the specification and are given for planning.
 Note that the ripple row of the specification is judged on the three runs without mismatch. The mismatch samples at the same point reach 24.8 mV (slow_cold, sample 4).
 Every regulation figure is measured over whole cycles between two phase-B-to-A transitions, and efficiency is corrected for the change of energy in the output capacitor. Each run of the sign-off measured exactly one cycle, so every figure is that of a single cycle.
 
-The core's own configuration repeats the efficiency row on the extracted core in that run and reads the same three figures (66.0, 69.1 and 69.6 %).
+The core's own configuration repeats the efficiency row on the extracted core in that run and reads the same three figures (66.3, 69.4 and 69.9 %).
 The quiescent current also meets the stretch row of at most 200 nA.
 The stretch row on stack on-resistance (at least 15 % below a statically biased stack, typical, schematic) is missed at 1.9 % in the stack_ron testbench of the same run, because each cascode gate returns to its tap within a few microseconds of a phase change.
 
@@ -102,17 +107,27 @@ Start-up was also run outside CI with six mismatch samples at each corner (`make
 
 ### Model figures
 
-The Python model of regulation error, ripple, efficiency and output noise is not in this datasheet yet. Its figures will name the model bench and the corner they were made at.
+The Python model (`halver/model.py`, described in `doc/model.md`) gives regulation error, ripple, efficiency and output noise over load and VIN.
+Its parameters come from the block testbenches of the model bench, which the sign-off run above simulated at typical on the same netlist (extracted core, other blocks schematic), and the same bench simulated the whole converter at 5 uA and 3.3 V for the comparison.
 
-| Figure | Conditions | Value | Source |
-|---|---|---|---|
-| Model efficiency | 3.3 V, 5 uA, typical | to come from the model bench | model |
-| Model efficiency minus transistor efficiency | 3.3 V, 5 uA, typical | to come from the model bench (limit at most 3 points) | model against regulation, extracted core |
-| Model VOUT mean and ripple over load and VIN | 0.5 to 10 uA, 3.0 to 3.6 V | to come from the model bench | model |
-| Output noise | 0.5 to 10 uA | to come from the model bench | estimate from .noise |
+| Figure | Conditions | Model | Transistors | Source |
+|---|---|---|---|---|
+| Efficiency | 3.3 V, 5 uA, typical | 69.31 % | 69.43 % | model bench, extracted core |
+| Model minus transistor efficiency, magnitude | the same | 0.13 points (limit at most 3) | | model bench, extracted core |
+| VOUT mean | the same | 1.3027 V | 1.3031 V | model bench, extracted core |
+| Ripple, peak to peak | the same | 15.4 mV | 14.9 mV | model bench, extracted core |
+| Output noise, estimate from .noise | typical | 1.33 mV rms | | model bench, .noise of the comparator and the filtered VREF |
 
-ngspice has no periodic noise analysis and its devices make no noise in a transient. The output noise of halver will therefore be an estimate from .noise, and it is labelled as such wherever it appears.
-The model's plots (`doc/model_efficiency.png` and `doc/model_vout_ripple.png`) will be placed here.
+The output noise is the noise of the comparator's trip point: the comparator's input-referred noise (1.33 mV rms up to 108 MHz, half the inverse of its decision delay) and the noise of the filtered VREF (44 uV rms), added in power.
+It is an estimate from .noise, because ngspice has no periodic noise analysis and its devices make no noise in a transient. It is about a tenth of the ripple.
+The kit's res_xhigh_po makes almost no noise in .noise, so the noise testbench adds the thermal noise of each poly resistor on the VREF node and in the bias string, and checks it at tap B1 (`doc/model.md`, section Noise).
+
+![Model efficiency against load](model_efficiency.png)
+
+![Model VOUT and ripple against load](model_vout_ripple.png)
+
+The curves are the model at typical for VIN 3.0, 3.3 and 3.6 V, from 0 to past the largest regulated load, with its parameters from the model bench run of `make model`. The points are the transistor runs of the sign-off run above at typical without mismatch (3.3 V and 5 uA, and the ripple row at 3.6 V and 10 uA).
+The model leaves mismatch out, takes the gate-drive energy from 2.5 us phases and the comparator noise with the strobe half on (`doc/model.md`, section Agreement with the transistors).
 
 ## Plots
 
@@ -130,15 +145,13 @@ The dotted lines mark the VOUT window and the ripple limit, which the specificat
 ![Start-up at typical, 3.6 V, 10 uA](startup.png)
 
 This waveform comes from a run of its own, which `make plots` starts. It is the startup testbench at typical with VIN ramped to 3.6 V in 50 us and a 10 uA load, on the extracted core.
-It is drawn from the design of commit 9491967, not from the sign-off run named above. In that commit the core is drawn with each gate-bias and park resistor as one straight segment, the simulations use the KLU solver at reltol 2e-4, and the startup record ends at 100 us.
-In this run VOUT entered its window at 49.1 us, the same figure as in the sign-off run, and the transient took 252 CPU seconds.
+It is drawn from the design of the sign-off run named above (commit 62949f2) by `make plots`. In this run VOUT entered its window at 49.1 us, the same figure as in the sign-off run, and the transient took 219 CPU seconds.
 READY rises when VOUT reaches about 1.1 V, and the converter then takes VOUT into its window within a few clock cycles. The lower panel shows VOUT against the window of 1.24 to 1.36 V.
 
 ## Layout
 
 The layout covers the core (power stage and gate drive). The other blocks have no layout yet and are simulated from their schematics.
-The core as drawn now measures 366.9 um by 183.6 um (67,343 um2, `core.area_um2` of `signoff run signoff/core.toml` in the `.ci/run` of commit 46ef930). In that run it had no DRC error in the PDK's KLayout deck or in Magic, and netgen matched its 50 devices and 18 ports to the schematic.
-In the sign-off run that the electrical characteristics come from, each core resistor was still drawn as two segments and the core measured 367.9 um by 188.5 um (69,358 um2).
+The core measures 366.9 um by 183.6 um (67,343 um2, `core.area_um2` of `signoff run signoff/core.toml` in the sign-off run named above). In that run it had no DRC error in the PDK's KLayout deck or in Magic, and netgen matched its 50 devices and 18 ports to the schematic.
 
 ![Core layout](core_layout.png)
 
@@ -213,17 +226,16 @@ A deck of this form was run for 3 us at tt on the schematics to check that it lo
 | Command | Does |
 |---|---|
 | `make signoff` | the whole sign-off, which leaves `build/signoff/halver/spec/` for the regulation plot |
-| `make plots` | draws `doc/regulation.png` from that folder, runs the startup testbench at typical and draws `doc/startup.png` |
-| `make plots PLOT_SPEC=FOLDER` | reads the regulation runs from another sign-off folder |
+| `make model` | runs the model bench at typical and draws `doc/model_efficiency.png` and `doc/model_vout_ripple.png` with the transistor points of that folder |
+| `make plots` | `make model`, then draws `doc/regulation.png` from that folder, runs the startup testbench at typical and draws `doc/startup.png` |
+| `make plots PLOT_SPEC=FOLDER VALUES=FOLDER/values.csv VALUES_SOURCE="..."` | reads the runs from another sign-off folder, and names that run in the model plots |
 | `make layout-png` | draws `doc/core_layout.png` from `build/gds/core.gds` |
 
 `make plots` fails if the sign-off folder, its `values.csv` or any regulation run is missing, and if the startup run fails. No waveform is committed.
 
 ## Not yet covered
 
-The following has not been run for this datasheet, and the places marked "to come" above stand for it:
-
-- the Python model, its efficiency against the transistors, its VOUT and ripple over load and VIN, and the output noise estimate from .noise
-- the loads of the CLK and VREF ports, and the efficiency with the CLK energy added
-- a whole sign-off run of the present design, so the electrical characteristics still come from the run of commit 16d72d3
-- layout of every block other than the core, which are simulated from their schematics with estimated wire loads
+- Only the core is drawn. Every other block is simulated from its schematic with estimated wire loads, and its area is not in the core's figure.
+- The model leaves mismatch out, and its noise figure is an estimate from .noise.
+- The port loads come from the schematic netlist at VIN 3.3 V.
+- The stack on-resistance stretch row reads 1.9 % on the drawn design (`doc/stack_ron.md` records the gate network that met it on the schematic).

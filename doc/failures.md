@@ -124,3 +124,13 @@ A 200 ns maximum step in place of 50 ns saved 3 % of the time points.
 In the old stress testbench the largest terminal voltage came at start-up (slow_cold, 1.825 V at 58.7 us in the full-load record) or within 25 us after a load step (fast_hot, 1.766 V), so the records now end 40 us after the last step at light load, and 10 us after the first step in the other two.
 
 A first try stopped the startup testbench at 100 us. At slow_cold VOUT settled at 61.7 us, only 38 us before the end of that record, and the measurement refuses a settling time with less than 50 us of record after it, so the run gave no figure. The record now stops at 120 us, which leaves 50 us after any settling time that the testbench's own window (since 70 us) accepts.
+
+## Efficiency of a broken record printed as a figure
+
+While planted faults were tried on the S1 driver inputs (1 pF on two or more of the ON outputs), the regulation measurement printed efficiencies of about -700 % to -1000 % instead of failing, because VOUT collapsed inside the measured cycle and the energy taken from Cout outweighed the load's.
+The measurement now refuses a window in which the load and Cout take no energy, or more energy than VIN gives, and two pytest cases hold it to that.
+
+## Model faults that the model tracked
+
+A planted circuit fault must move a figure of the model far enough that model_efficiency fails. A shorter dead time, or 1 pF on ON2, ON4B or ON1 alone, moved the model and the transistors together (0.1 to 1.7 points apart), so the row could not catch them.
+The planted fault loads both S1 driver inputs (ON1 and ON1B) with 1 pF. Their slow edges make the drivers conduct from VOUT to ground, which the model's core testbench, driven by sharp phase inputs, does not see.

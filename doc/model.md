@@ -105,21 +105,19 @@ The bench fails unless tap B1 then shows its thermal noise within 20 % (`poly_no
 
 ## Agreement with the transistors
 
-The model bench runs the regulation testbench on the whole converter at 5 uA and VIN 3.3 V, with the circuit and the measurement of the regulation rows, and compares the model at the same point.
+In the CI run of commit 62949f2 (`.ci/run`, model bench at typical, extracted core, other blocks schematic) the model gives 69.31 % at 5 uA and 3.3 V and the transistors 69.43 %, an error of 0.13 points against the model_efficiency row's limit of 3.
+The model's VOUT mean is 1.3027 V against 1.3031 V, and its ripple 15.4 mV against 14.9 mV over the transistors' one measured cycle.
+The whole bench took 42 s of simulation CPU in that run.
 
-| Figure at 5 uA, 3.3 V, typical | Model | Transistors (regulation testbench, extracted core) |
-|---|---|---|
-| efficiency | 69.16 % | 69.11 % |
-| VOUT mean | 1.3028 V | 1.3031 V |
-| ripple peak to peak | 15.45 mV (with the strobe timing) | 14.88 mV (one cycle) |
-| phase changes | 381 k/s | one per low decision |
+Limits that matter when you read the model:
 
-model_efficiency reads 0.05 points against its limit of 3.
-The whole bench took 40 s of simulation CPU at typical (ngspice's own count), 26 s of it in the regulation testbench and 11 s in the control testbench. On a busier machine the same run counted 67 s.
+- The comparator noise is taken with the strobe half on, not from a real decision.
+- The gate-drive energy is taken with 2.5 us phases, which is close only near 5 uA.
+- The offset is the nominal one, so mismatch is not in the model.
 
 The planted fault `tests/faults/nonoverlap_s1_drive_load.patch` enters the wire loads of ON1 and ON1B, the inputs of the two S1 drivers, as 1 pF.
 Their slow edges make the S1 drivers conduct from VOUT to ground and S1 open late, which the core testbench with its sharp phase inputs does not see.
-With it the model bench at typical, on a patched copy, gives 53.8 % on the transistors and 62.6 % from the model, so model_efficiency reads 8.7 points and fails.
+In the same CI run, the model bench on the patched copy read 8.62 points for model_efficiency, so the row failed and the fault was caught.
 
 ## Running it
 
@@ -130,7 +128,7 @@ With it the model bench at typical, on a patched copy, gives 53.8 % on the trans
 | `python3 -m pytest tests/test_model.py` | checks the model against known answers |
 
 `make model` needs `build/signoff/halver/spec/values.csv` from a sign-off run, for the transistor points beside the curves, and stops if it is missing.
-`VALUES=` names another file. The committed pictures took their points from `signoff sim signoff/halver.toml regulation --corner typical --samples 0`, which gives the efficiency and VOUT at 5 uA and 3.3 V and the ripple at 10 uA and 3.6 V, because no whole sign-off run of this netlist was at hand.
+`VALUES=` names another file. The committed pictures took their points from the `values.csv` of the CI run of commit 62949f2, which gives the efficiency and VOUT at 5 uA and 3.3 V and the ripple at 10 uA and 3.6 V at typical without mismatch.
 The parameters of each run are written to `model_parameters.json` in its run folder, and `halver.model.load_parameters` reads them back.
 
 ![Efficiency against load](model_efficiency.png)
