@@ -148,7 +148,7 @@ The precharge compares VOUT with an 11/13 tap of VREF. The same decision sets RE
 NMOS devices whose source sits on VOUT or on a stack mid node (S3, the S4 cascode, the S3 restore pair) are drawn with their own p-well in a deep n-well.
 Series NMOS inside the logic gates and the comparator keep their body at GND.
 
-Every testbench runs with reltol = 1e-4 and chgtol = 1e-15. At the defaults, and at reltol = 3e-4 or above, the comparator latch and the phase toggle jumped to their other state within one accepted time step (see the design failures).
+Every sign-off testbench runs with reltol = 2e-4, chgtol = 1e-15 and the KLU solver; the block testbenches outside CI keep reltol = 1e-4. At the defaults, and at reltol = 3e-4 or above, the comparator latch and the phase toggle jumped to their other state within one accepted time step (see the design failures), and the rows one_change_per_decision and suspect_decisions hold every regulation run to honest latches.
 The regulation rows therefore also hold every run to one phase change per low decision and to no low decision taken with VOUT more than 25 mV (the comparator's 3-sigma offset budget) above VREF.
 
 ## Running it

@@ -81,7 +81,7 @@ In a 20 us record, 4 of 6 low decisions came with VOUT 13 to 130 mV above VREF, 
 At reltol = 5e-4 one of three runs at the same point (plain and two mismatch samples) gave two phase changes for one decision.
 reltol = 3e-4 gave one change per decision and no suspect decision in 16 runs on the schematic, at 27 % less CPU than 1e-4 on a 24 us record (typical, 3.6 V, 10 uA).
 In the first whole CI run with the extracted core it failed twice, though. At slow_cold, 3.0 V, 0.5 uA, mismatch sample 4, PH rose and fell again within 8 ns with no low decision, 2.4 us into a phase A, so the record stopped on a false cycle and VIN appeared to take energy in the window. The stress run at slow_cold stopped with "timestep too small" at 112.5 us in its second record.
-The same regulation point at reltol = 1e-4 (slow_cold, 3.0 V, 0.5 uA, plain and six samples, extracted core) gave one change per decision and no suspect decision in every run, so every testbench is back at reltol = 1e-4.
+The same regulation point at reltol = 1e-4 (slow_cold, 3.0 V, 0.5 uA, plain and six samples, extracted core) gave one change per decision and no suspect decision in every run, so every testbench went back to reltol = 1e-4. It later moved to reltol = 2e-4 (see "CI still over 30 minutes with the drawn core").
 
 ## Regulation records of fixed length
 
@@ -134,3 +134,8 @@ The measurement now refuses a window in which the load and Cout take no energy, 
 
 A planted circuit fault must move a figure of the model far enough that model_efficiency fails. A shorter dead time, or 1 pF on ON2, ON4B or ON1 alone, moved the model and the transistors together (0.1 to 1.7 points apart), so the row could not catch them.
 The planted fault loads both S1 driver inputs (ON1 and ON1B) with 1 pF. Their slow edges make the drivers conduct from VOUT to ground, which the model's core testbench, driven by sharp phase inputs, does not see.
+
+## No start-up at slow_cold with the held S1 cascode gate
+
+With the held S1 cascode gate network of the stack on-resistance notes drawn into the core, the startup testbench at slow_cold (extracted core) asserted READY near 58 us with VOUT at 1.18 V, after which PH stayed high, no phase change followed and VOUT sagged to 1.04 V by 100 us. The schematic run of the same network had started in 61.0 us.
+The cause is not known yet, so the network is not adopted, and the drawn core keeps the 2 MOhm resistor to B1.

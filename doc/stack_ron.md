@@ -84,7 +84,28 @@ In the third record of the slow_cold stress run (full load during the ramp) the 
 
 With the change the stack_ron row is met at typical on the schematic (16.9 % against 15 %), and every binding row that was rerun is met. The vout_mean row with mismatch, the iq rows, the typical and fast_hot regulation and startup runs, and the core block testbench were not rerun with the change.
 
-The change is not in the design yet. The core was drawn and extracted from the gate drive with XR1C, and the change adds four devices and a fourth deep n-well to it. It also replaces the resistor-biased cascode gate of the architecture with a switched one, which calls for the same review as any architecture change. Until both are done, the stack_ron row in CI reads the design as drawn, near 2 %, and 16.9 % stays the best figure of the row.
+The figures above come from the schematic core and stay as the record of the attempt.
+
+## Attempt 2: the same network in the drawn core
+
+The network of attempt 1 was then drawn into the core, on a branch of the design. XN1T sat in a fourth deep n-well of the transistor row, with its p-well at G1C and its ring tied to VIN. XP1T and XPH1C stood beside it, XCV1C stood in the capacitor row next to XCC1C, and XR1C and its climbs were gone. The core passed DRC in the kit's KLayout deck and in Magic, netgen matched it to its schematic (53 devices, 18 ports), and its area grew from 67,343 to 69,300 um2.
+
+Each run below is one bench at one corner, with the core extracted from the layout and the other blocks from their schematics, and no mismatch samples. The stack_ron testbench reads the gate drive schematic, as its row states. The comparison column is the CI run of the README's Results, on the core without the change.
+
+| Row | Bench, corner, points | With the change, extracted core | CI run, without the change |
+|---|---|---|---|
+| stack_ron (stretch) | stack_ron, typical, schematic gate drive | 17.0 % (packet 20.9 %, held 17.0 %) | 1.9 % (packet 18.2 %, held 1.9 %) |
+| function_typical | regulation, typical, 3.3 V, 5 uA | 1.3029 V | 1.3031 V |
+| efficiency (row 2) | regulation, typical, 3.3 V, 5 uA | 69.0 % | 69.4 % |
+| ripple (row 6) | regulation, typical, 3.6 V, 10 uA | 19.7 mV | 19.6 mV |
+| stress (row 4) | stress, slow_cold | 1.844 V (S3 cascode, gate to source, full-load start-up) | 1.823 V |
+| stress (row 4) | stress, fast_hot | 1.776 V (S1 cascode, gate to source) | 1.769 V |
+| startup (row 5) | startup, slow_cold | no figure, VOUT 1.093 V at the end of the 120 us record (missed) | 61.7 us |
+
+The startup row is missed at slow_cold on the extracted core. READY is asserted near 58 us with VOUT at 1.18 V, then PH stays high, no phase change follows, and VOUT sags to 1.04 V by 100 us. The schematic run with the change had started in 61.0 us. The cause was not found.
+Because a binding row is missed, the change is not adopted, and the startup runs at typical and fast_hot, the vout_mean row with mismatch and the iq rows were not rerun.
+The network also replaces the resistor-biased cascode gate of the architecture with a switched one, which calls for the same review as any architecture change.
+The stack_ron row in CI therefore reads the design as drawn, near 2 %, and 17.0 % (with the change in the drawn core, schematic gate drive) stays the best figure of the row.
 
 ## Why the earlier figure fell from 8.7 % to 1.2 %
 
