@@ -112,7 +112,7 @@ A review of the first whole circuit, by simulation and by reading the landed des
    * - 15
      - CI took 73 minutes on 8 cores and about 530 minutes of simulation, most of it in 36 light-load regulation runs of 180 us each. On a 2-core machine it would not end within CI's limit.
      - serious
-     - The regulation and quiescent testbenches start at the steady state of their own operating point and stop one whole cycle after the first steady phase change. All testbenches run with a 50 ns maximum step, save only what they measure and use KLU at reltol 2e-4 (3e-4 and above flipped the latches). The stress and startup records are shorter, each core resistor is one segment, and the core's configuration runs on one core beside the halver runs. The run of commit 6da5e32 took 24.2 minutes on 8 cores and 156.5 CPU minutes of simulation.
+     - The regulation and quiescent testbenches start at the steady state of their own operating point and stop one whole cycle after the first steady phase change. All testbenches run with a 50 ns maximum step, save only what they measure and use KLU at reltol 2e-4 (3e-4 and above flipped the latches). The stress and startup records are shorter, each core resistor is one segment, and the core's configuration runs on one core beside the halver runs. The run of commit 0634a8e, with the model bench and the planted faults, took 24.1 minutes on 8 cores and 149.4 CPU minutes of simulation.
      - ``.ci/run``, which prints its time and the simulation CPU minutes of every testbench; the regulation rows hold every run to one phase change per low decision and no suspect decision
    * - 16
      - Row 3 had no figure, because the 420 us no-load record held a single B-to-A transition.

@@ -36,7 +36,7 @@ The Python model and its parameters are described in `doc/model.md`.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a fresh clone of commit 62949f2 (23.4 minutes on 8 cores). Both configurations ended with SIGNOFF PASS.
+Every figure below comes from one run of `.ci/run` in a fresh clone of commit 0634a8e (24.1 minutes on 8 cores). Both configurations ended with SIGNOFF PASS.
 In every row the core (power stage and gate drive) is simulated from its extracted layout and the other blocks from their schematics, with their estimated wire loads. signoff labels such a mixed netlist "schematic".
 Row 2 is also judged in `signoff/core.toml`, whose only row it is. Mismatch rows use six fixed-seed samples at each corner.
 
@@ -65,23 +65,23 @@ The block testbenches were also run once at the crossings of the supply, tempera
 
 ## CI time
 
-`.ci/run` took 23.4 minutes on 8 cores (1403 s, commit 62949f2), and its simulations took 148.9 CPU minutes, the planted faults' runs included.
+`.ci/run` took 24.1 minutes on 8 cores (1447 s, commit 0634a8e), and its simulations took 149.4 CPU minutes, the planted faults' runs included.
 The table adds up the CPU time that ngspice reports for each transient (`rusage time` in every testbench and in the model bench, read by `scripts/sim_minutes.py`). On a 2-core machine the same work takes about 75 minutes of simulation.
 
 | Configuration and bench | Runs | Simulation CPU minutes |
 |---|---|---|
-| core/regulation | 3 | 1.6 |
-| halver/faults/fault-circuit-1/regulation | 1 | 1.1 |
+| core/regulation | 3 | 1.5 |
+| halver/faults/fault-circuit-1/regulation | 1 | 1.0 |
 | halver/faults/fault-circuit-2/model | 1 | 0.7 |
-| halver/model | 1 | 0.7 |
-| halver/quiescent | 1 | 9.2 |
-| halver/regulation | 78 | 102.1 |
-| halver/stack_ron | 1 | 0.4 |
-| halver/startup | 3 | 16.2 |
-| halver/stress | 2 | 16.9 |
-| all | 91 | 148.9 |
+| halver/model | 1 | 0.6 |
+| halver/quiescent | 1 | 10.2 |
+| halver/regulation | 78 | 100.5 |
+| halver/stack_ron | 1 | 0.5 |
+| halver/startup | 3 | 16.8 |
+| halver/stress | 2 | 17.6 |
+| all | 91 | 149.4 |
 
-signoff starts the runs in the order of the locked rows, so the quiescent, stress and startup runs begin after the 75 regulation runs of rows 1 and 2 (12.9 minutes into that run). The two planted circuit faults run after the specification and took 72 s. The quiescent run (one no-load cycle of 245 us) then sets the end.
+signoff starts the runs in the order of the locked rows, so the quiescent, stress and startup runs begin after the 75 regulation runs of rows 1 and 2 (12.7 minutes into that run). The two planted circuit faults run after the specification and took 66 s. The quiescent run (one no-load cycle of 245 us) then sets the end.
 The CPU time of a run depends on how many runs share the machine. The same light-load regulation run took 200 s of CPU alone and 315 s beside seven others.
 Each lever below was measured alone on one testbench at one corner. The first group was measured on the schematic core, the second on the extracted core.
 

@@ -66,7 +66,7 @@ halver is specified for the conditions below, and its testbenches apply them. Th
 
 ## Electrical characteristics
 
-Every figure below comes from one sign-off run, `.ci/run` in a fresh clone of commit 62949f2, which took 23.4 minutes on 8 cores and is recorded under Results in the aboard-halver overview.
+Every figure below comes from one sign-off run, `.ci/run` in a fresh clone of commit 0634a8e, which took 24.1 minutes on 8 cores and is recorded under Results in the aboard-halver overview.
 In every run the core (power stage and gate drive) was simulated from its extracted layout and every other block from its schematic with estimated wire loads. The table calls this netlist "extracted core".
 The mismatch points ran six fixed-seed samples at each of the three corners. Min and max are taken over every corner and sample at the stated point. Typical is the typical corner without mismatch where that run exists, and otherwise the mean of its six samples (marked "mean").
 
@@ -145,7 +145,7 @@ The dotted lines mark the VOUT window and the ripple limit, which the specificat
 ![Start-up at typical, 3.6 V, 10 uA](startup.png)
 
 This waveform comes from a run of its own, which `make plots` starts. It is the startup testbench at typical with VIN ramped to 3.6 V in 50 us and a 10 uA load, on the extracted core.
-It is drawn from the design of the sign-off run named above (commit 62949f2) by `make plots`. In this run VOUT entered its window at 49.1 us, the same figure as in the sign-off run, and the transient took 219 CPU seconds.
+It was drawn by `make plots` from the same design as the sign-off run named above. In this run VOUT entered its window at 49.1 us, the same figure as in the sign-off run, and the transient took 219 CPU seconds.
 READY rises when VOUT reaches about 1.1 V, and the converter then takes VOUT into its window within a few clock cycles. The lower panel shows VOUT against the window of 1.24 to 1.36 V.
 
 ## Layout

@@ -105,9 +105,9 @@ The bench fails unless tap B1 then shows its thermal noise within 20 % (`poly_no
 
 ## Agreement with the transistors
 
-In the CI run of commit 62949f2 (`.ci/run`, model bench at typical, extracted core, other blocks schematic) the model gives 69.31 % at 5 uA and 3.3 V and the transistors 69.43 %, an error of 0.13 points against the model_efficiency row's limit of 3.
+In the CI run of commit 0634a8e (`.ci/run`, model bench at typical, extracted core, other blocks schematic) the model gives 69.31 % at 5 uA and 3.3 V and the transistors 69.43 %, an error of 0.13 points against the model_efficiency row's limit of 3.
 The model's VOUT mean is 1.3027 V against 1.3031 V, and its ripple 15.4 mV against 14.9 mV over the transistors' one measured cycle.
-The whole bench took 42 s of simulation CPU in that run.
+The whole bench took 38 s of simulation CPU in that run.
 
 Limits that matter when you read the model:
 
@@ -128,7 +128,7 @@ In the same CI run, the model bench on the patched copy read 8.62 points for mod
 | `python3 -m pytest tests/test_model.py` | checks the model against known answers |
 
 `make model` needs `build/signoff/halver/spec/values.csv` from a sign-off run, for the transistor points beside the curves, and stops if it is missing.
-`VALUES=` names another file. The committed pictures took their points from the `values.csv` of the CI run of commit 62949f2, which gives the efficiency and VOUT at 5 uA and 3.3 V and the ripple at 10 uA and 3.6 V at typical without mismatch.
+`VALUES=` names another file. The committed pictures took their points from the `values.csv` of the CI run of commit 0634a8e, which gives the efficiency and VOUT at 5 uA and 3.3 V and the ripple at 10 uA and 3.6 V at typical without mismatch.
 The parameters of each run are written to `model_parameters.json` in its run folder, and `halver.model.load_parameters` reads them back.
 
 ![Efficiency against load](model_efficiency.png)
