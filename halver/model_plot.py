@@ -79,6 +79,17 @@ def point_label(vin, netlist):
     return f"transistors ({where}), VIN {vin} V"
 
 
+def save(figure, note, path, bottom):
+    """Caption, write and close one figure."""
+    from matplotlib import pyplot
+
+    figure.text(0.01, 0.005, note, fontsize=5.5, wrap=True)
+    figure.tight_layout(rect=(0, bottom, 1, 1))
+    figure.savefig(path)
+    pyplot.close(figure)
+    return path
+
+
 def plot(parameters_path, values, out, run, source=None):
     import matplotlib
     matplotlib.use("Agg")
@@ -108,12 +119,7 @@ def plot(parameters_path, values, out, run, source=None):
     axis.set_ylim(0, 100)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7, loc="lower right")
-    figure.text(0.01, 0.005, note, fontsize=5.5, wrap=True)
-    figure.tight_layout(rect=(0, 0.05, 1, 1))
-    path = Path(out) / "model_efficiency.png"
-    figure.savefig(path)
-    pyplot.close(figure)
-    written.append(path)
+    written.append(save(figure, note, Path(out) / "model_efficiency.png", 0.05))
 
     # VOUT and ripple
     figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(6.4, 6.4), dpi=100, sharex=True)
@@ -136,12 +142,7 @@ def plot(parameters_path, values, out, run, source=None):
     for axis in (top, bottom):
         axis.grid(True, alpha=0.3)
         axis.legend(fontsize=6)
-    figure.text(0.01, 0.005, note, fontsize=5.5, wrap=True)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    path = Path(out) / "model_vout_ripple.png"
-    figure.savefig(path)
-    pyplot.close(figure)
-    written.append(path)
+    written.append(save(figure, note, Path(out) / "model_vout_ripple.png", 0.04))
     return written
 
 

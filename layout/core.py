@@ -129,7 +129,7 @@ def mosfet(name, cell_name, x_left, y_top, even, odd, gate, body):
     return box
 
 
-def resistor(name, cell_name, x_left, y_top, first, last, lifts):
+def resistor(name, cell_name, x_left, y_top, first, last, spread):
     # Lay the segment along x
     cell = device_cell(cell_name)
     turn = db.DTrans(db.DTrans.R90, 0, 0)
@@ -140,6 +140,7 @@ def resistor(name, cell_name, x_left, y_top, first, last, lifts):
     pads = sorted((b.transformed(shift * turn) for b in shapes_of(cell, "m1")), key=lambda b: b.center().x)
 
     # Take each end out on metal2 and up on metal4, the first left and the last right
+    lifts = (x_left - 2.0 - spread, instances[name].right + 2.0 + spread)
     for pad, net, x in zip((pads[0], pads[-1]), (first, last), lifts):
         y = pad.center().y
         via("via1", pad.center().x, y)
@@ -256,9 +257,7 @@ for k, (name, cell_name, first, last) in enumerate([
     ("XRCTH", "res_147", "PCTH", "CT"),
     ("XRCTL", "res_147", "CT", "PCTL"),
 ]):
-    box = device_cell(cell_name).dbbox().transformed(db.DTrans(db.DTrans.R90, 0, 0))
-    right = -6.0 + box.width() + 2.0 + 2 * k
-    y = resistor(name, cell_name, -6.0, y, first, last, (-8.0 - 2 * k, right)).bottom - 2.0
+    y = resistor(name, cell_name, -6.0, y, first, last, 2.0 * k).bottom - 2.0
 print("core: placed 6 resistors")
 
 # Channel: one metal3 track a net, in this order from the bottom
