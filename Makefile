@@ -10,6 +10,8 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: signoff
 
+include rtl/logic.mk
+
 setup:
 	bash scripts/setup.sh
 
@@ -21,7 +23,7 @@ test: setup
 # take one core, so that the halver runs keep the others.
 ONE_CORE := core
 
-signoff: setup layout
+signoff: setup layout logic
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -73,7 +75,7 @@ MODEL_RUN := build/model
 VALUES := build/signoff/halver/spec/values.csv
 VALUES_SOURCE ?= $(VALUES)
 
-model: setup layout
+model: setup layout logic
 	@test -f $(VALUES) || { echo "model: $(VALUES) is missing, run 'make signoff' first"; exit 1; }
 	signoff sim signoff/halver.toml model --corner typical -j 1 --out $(MODEL_RUN)
 	$(PYTHON) -m halver.model_plot --run $(MODEL_RUN) --values $(VALUES) --source "$(VALUES_SOURCE)" --out doc
@@ -106,7 +108,7 @@ layout-png: build/gds/core.gds
 # from the model target.
 PLOT_SPEC ?= build/signoff/halver/spec
 
-plots: setup layout model
+plots: setup layout logic model
 	$(PYTHON) scripts/plots.py regulation $(PLOT_SPEC) doc/regulation.png
 	signoff sim signoff/halver.toml startup --corner typical -j 1 --out build/plots/startup
 	$(PYTHON) scripts/plots.py startup build/plots/startup doc/startup.png

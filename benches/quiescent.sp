@@ -11,14 +11,19 @@ Vclk clksrc 0 pulse(0 1.3 1u 5n 5n 495n 1u)
 Rclk clksrc clk 1k
 Cout vout 0 1n
 
-Xdut vin vout vref clk 0 halver
+* MODE = 00 through the inputs' source impedance, so the ratio follows the VIN sense
+Rmode1 mode1 0 1k
+Rmode0 mode0 0 1k
 
-* start at the end of a phase B
-* Cfly has been in parallel with the output, so CT = VOUT and CB = 0, and READY is latched
-* (LATCHED_B low). VREF settles about 4 mV below its source because of the precharge divider,
-* so VOUT starts 2 mV above the comparator's trip point, which the idle load reaches in about
-* 15 us.
-.ic v(vout)=1.30 v(xdut.ct)=1.30 v(xdut.cb)=0 v(xdut.ph)=1.30
+Xdut vin vout vref clk 0 mode1 mode0 halver
+
+* start at the end of a charged state
+* Both capacitors have been charged in series with the output (2:1 phase A), so CT = AT = VIN and
+* CB = AB = VOUT, PH is low and READY is latched (LATCHED_B low). The logic starts from its reset
+* state, whose PH-low selection is that charged state. VREF settles about 4 mV below its source
+* because of the precharge divider, so VOUT starts 2 mV above the comparator's trip point, which
+* the idle load reaches in about 15 us.
+.ic v(vout)=1.30 v(xdut.ct)={vdd} v(xdut.cb)=1.30 v(xdut.at)={vdd} v(xdut.ab)=1.30 v(xdut.ph)=0
 + v(xdut.xpre.latched)={vdd} v(xdut.xpre.latched_b)=0
 
 .control
@@ -36,7 +41,7 @@ let previous = 0.5e-6
 let steady = 0
 let changes = 0
 let finished = 0
-stop when v(xdut.ph) < 0.65
+stop when v(xdut.ph) > 0.65
 tran 1n $&limit 0 50n
 while finished = 0
   let now = time[length(time) - 1]

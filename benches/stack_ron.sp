@@ -22,9 +22,9 @@ Voff off 0 0
 Von on 0 1.3
 
 * bias taps: one for each gate drive, and a quiet one for the static cascode gate
-XBD vin 0 b1d b2d b3d b4d bias
-XBX vin 0 b1x b2x b3x b4x bias
-XBS vin 0 b1s b2s b3s b4s bias
+XBD vin 0 b1d b2d b3d b4d b5d b6d bias
+XBX vin 0 b1x b2x b3x b4x b5x b6x bias
+XBS vin 0 b1s b2s b3s b4s b5s b6s bias
 
 * gate drives, S1 and S3 switching, S2 and S4 open
 XGDD on1 off on3 off on1b on3b on b1d b2d b3d b4d vin vout 0 g1d g1cd g2d g2cd g3d g3cd g4d g4cd rdyh nrdyh gate_drive

@@ -14,12 +14,16 @@ Cout vout 0 1n
 * load sink that saturates above 0.1 V, as a transistor sink does
 Bload vout 0 i={iload}*min(1,max(0,v(vout)/0.1))
 
-Xdut vin vout vref clk 0 halver
+* MODE = 00 through the inputs' source impedance, so the ratio follows the VIN sense
+Rmode1 mode1 0 1k
+Rmode0 mode0 0 1k
+
+Xdut vin vout vref clk 0 mode1 mode0 halver
 
 .control
 set num_threads=1
 option method=gear
-save v(vin) v(vout) v(xdut.ready) v(xdut.ph)
+save v(vin) v(vout) v(xdut.ready) v(xdut.ph) v(xdut.on4) v(xdut.on58)
 
 * stop at 120 us when VOUT has stayed in its window since 70 us, else run on to 250 us
 stop when time > 120u
@@ -41,6 +45,8 @@ end
 rusage time
 let last = time[length(time) - 1]
 echo "startup: record ends at $&last s"
-write startup.raw v(vin) v(vout) v(xdut.ready) v(xdut.ph)
+let on4 = v(xdut.on4)
+let on58 = v(xdut.on58)
+write startup.raw v(vin) v(vout) v(xdut.ready) v(xdut.ph) on4 on58
 .endc
 .end

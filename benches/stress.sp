@@ -21,7 +21,11 @@ Cout vout 0 1n
 * because pwl() in a B source extrapolates its last slope.
 Bload vout 0 i=min(1,max(0,v(vout)/0.1))*pwl(time, 0, {ifirst}, 65u, {ifirst}, 65.1u, {isecond}, 80u, {isecond}, 80.1u, {ifirst}, 1, {ifirst})
 
-Xdut vin vout vref clk 0 halver
+* MODE = 00 through the inputs' source impedance, so the ratio follows the VIN sense
+Rmode1 mode1 0 1k
+Rmode0 mode0 0 1k
+
+Xdut vin vout vref clk 0 mode1 mode0 halver
 
 * the second start-up begins with VOUT charged and the toggle in phase B
 .ic v(vout)={vout0} v(xdut.ph)={ph0}

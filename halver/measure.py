@@ -147,13 +147,19 @@ def suspect_decisions(time, vout, low, threshold):
 
 
 def regulation(time, vout, vin, ivin, phase, low, iload, cout, settle=0.0,
-               first_strobe=1e-6, strobe=0.5e-6, suspect_above=1.325):
-    """Mean, ripple, efficiency and phase changes per low decision over the cycle window."""
-    time, vout, vin, ivin, phase, low = (np.asarray(wave, dtype=float)
-                                         for wave in (time, vout, vin, ivin, phase, low))
-    if not all(np.all(np.isfinite(wave)) for wave in (time, vout, vin, ivin, phase, low)):
+               first_strobe=1e-6, strobe=0.5e-6, suspect_above=1.325, cycle=None):
+    """Mean, ripple, efficiency and phase changes per low decision over the cycle window.
+
+    The window spans whole cycles of the cycle signal, which is PH itself in 2:1. A 3:2 cycle
+    takes three phase changes, so there a signal that rises once a cycle (the phase-2 switch
+    phase) marks it, and PH still counts the changes.
+    """
+    cycle = phase if cycle is None else cycle
+    time, vout, vin, ivin, phase, low, cycle = (np.asarray(wave, dtype=float)
+                                                for wave in (time, vout, vin, ivin, phase, low, cycle))
+    if not all(np.all(np.isfinite(wave)) for wave in (time, vout, vin, ivin, phase, low, cycle)):
         raise MeasureError("the record holds a sample that is not a number")
-    window = cycle_window(time, phase, vout, low, settle, first_strobe, strobe)
+    window = cycle_window(time, cycle, vout, low, settle, first_strobe, strobe)
     _, vout_clipped = clip(time, vout, window.start, window.stop)
 
     # Add up energy in and out
@@ -185,6 +191,65 @@ def regulation(time, vout, vin, ivin, phase, low, iload, cout, settle=0.0,
         "suspect_decisions": suspect_decisions(time, vout, low, suspect_above),
         "cycles": window.cycles,
     }
+
+
+def level_changes(time, signal, vout, after):
+    """Changes of a logic level, either way, after a given time."""
+    time = np.asarray(time, dtype=float)
+    if not time[0] <= after < time[-1]:
+        raise MeasureError(f"{after * 1e6:g} us is outside the record")
+    edges = np.concatenate((logic_edges(time, signal, vout, rising=True),
+                            logic_edges(time, signal, vout, rising=False)))
+    return int(np.count_nonzero(edges > after))
+
+
+@dataclass
+class SenseSample:
+    time: float
+    up: bool
+    below: bool
+
+
+def sense_samples(time, strobe, request, up, sense, vout):
+    """VIN sense decisions as the logic samples them, at each strobe's falling edge that carried a request."""
+    time, strobe, request, up, sense, vout = (np.asarray(wave, dtype=float)
+                                              for wave in (time, strobe, request, up, sense, vout))
+    if not all(np.all(np.isfinite(wave)) for wave in (strobe, request, up, sense, vout)):
+        raise MeasureError("a sense vector holds a sample that is not a number")
+    ends = logic_edges(time, strobe, vout, rising=False)
+    supply = np.interp(ends, time, vout)
+    levels = [np.interp(ends, time, wave) > 0.5 * supply for wave in (request, up, sense)]
+    return [SenseSample(float(at), bool(is_up), bool(below))
+            for at, asked, is_up, below in zip(ends, *levels) if asked]
+
+
+def deciding_sense(samples, change, down):
+    """The last sense sample before a ratio change that asked for it.
+
+    Going down (2:1 to 3:2) needs VIN found below V_dn, going up VIN found above V_up.
+    """
+    wanted = [sample for sample in samples if sample.time < change
+              and sample.up != down and sample.below == down]
+    if not wanted:
+        direction = "below V_dn" if down else "above V_up"
+        raise MeasureError(f"no sense decision found VIN {direction} before the ratio change at "
+                           f"{change * 1e6:.3f} us")
+    return wanted[-1]
+
+
+def first_discharge_32(time, vout, ready, bottom_21, phase_2):
+    """1 if the first discharge after READY is a 3:2 phase 2, 0 if it is a 2:1 phase B."""
+    starts = logic_edges(time, ready, vout, rising=True)
+    if not starts.size:
+        raise MeasureError("READY never rises in the record")
+    firsts = []
+    for wave in (bottom_21, phase_2):
+        edges = logic_edges(time, wave, vout, rising=True)
+        edges = edges[edges > starts[0]]
+        firsts.append(edges[0] if edges.size else np.inf)
+    if not np.isfinite(min(firsts)):
+        raise MeasureError("no discharge follows READY in the record")
+    return int(firsts[1] < firsts[0])
 
 
 def quiescent_current(time, vout, ivin, phase, low, settle=0.0, first_strobe=1e-6, strobe=0.5e-6):

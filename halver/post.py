@@ -6,6 +6,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from halver import measure
 from halver.measure import MeasureError
 from halver.netlist import NetlistError, load_devices
@@ -77,12 +79,19 @@ def regulation(records, folder):
 
     # Count low decisions above VREF plus the comparator's 3-sigma offset budget
     suspect_above = setting("SIGNOFF_VREF", 1.3) + setting("SIGNOFF_OFFSET_3SIGMA", 0.025)
+    # Mark 3:2 cycles by the phase-2 switch phase, and count ratio changes after the first
+    # strobe, whose sense decision chooses the ratio from the reset state
+    ratio_32 = setting("SIGNOFF_MODE1", 0) > 0.5
+    timing = strobe_timing()
+    decided = timing["first_strobe"] + 0.5 * timing["strobe"]
     figures = []
     for record in records:
-        vout, vin, ivin, phase, low = vectors(record, CONVERTER_VECTORS)
+        vout, vin, ivin, phase, low, phase_2, hold = vectors(record, CONVERTER_VECTORS + ("on58", "hold"))
         result = measure.regulation(record.time, vout, vin, ivin, phase, low, iload, cout,
-                                    suspect_above=suspect_above, **strobe_timing())
+                                    suspect_above=suspect_above, cycle=phase_2 if ratio_32 else None,
+                                    **timing)
         figures += list(result.items())
+        figures.append(("ratio_changes", measure.level_changes(record.time, hold, vout, decided)))
     return figures, []
 
 
@@ -99,9 +108,48 @@ def startup(records, folder):
     ramp_start = microseconds("SIGNOFF_RAMP_START_US", 0.0)
     figures = []
     for record in records:
-        (vout,) = vectors(record, ("v(vout)",))
+        vout, ready, bottom_21, phase_2 = vectors(record, ("v(vout)", "v(xdut.ready)", "on4", "on58"))
         figures.append(("settle_us", 1e6 * measure.settle_time(record.time, vout, ramp_start)))
+        figures.append(("starts_32", measure.first_discharge_32(record.time, vout, ready, bottom_21, phase_2)))
     return figures, []
+
+
+def ratio_change(records, folder):
+    # Judge every 1.8 V device as the stress bench does
+    figures, notes = stress(records, folder)
+    timing = strobe_timing()
+    decided = timing["first_strobe"] + 0.5 * timing["strobe"]
+    settled = microseconds("SIGNOFF_SETTLE_US", 3.0)
+
+    record = records[0]
+    names = ("v(vout)", "v(vin)", "v(xdut.hold)", "v(xdut.strobe)", "v(xdut.sreq)", "v(xdut.sup)",
+             "v(xdut.sense)")
+    vout, vin, hold, strobe_wave, request, up, sense = vectors(record, names)
+    time = record.time
+
+    # Count ratio changes each way after the first strobe's own decision
+    falls = logic_edges_after(time, hold, vout, decided, rising=False)
+    rises = logic_edges_after(time, hold, vout, decided, rising=True)
+    figures += [("changes_down", len(falls)), ("changes_up", len(rises))]
+
+    # Read VIN at the strobe whose sense decided each change
+    samples = measure.sense_samples(time, strobe_wave, request, up, sense, vout)
+    for name, edges, down in (("vin_down", falls, True), ("vin_up", rises, False)):
+        if not edges.size:
+            raise MeasureError(f"no ratio change {'down' if down else 'up'} in the record")
+        sample = measure.deciding_sense(samples, edges[0], down)
+        figures.append((name, float(np.interp(sample.time, time, vin))))
+        notes.append(f"# {name}: sense at {sample.time * 1e6:.3f} us, ratio change at {edges[0] * 1e6:.3f} us")
+
+    # Hold VOUT to its window once the first cycle has settled
+    _, held = measure.clip(time, vout, settled, float(time[-1]))
+    figures += [("vout_min", float(held.min())), ("vout_max", float(held.max()))]
+    return figures, notes
+
+
+def logic_edges_after(time, signal, supply, after, rising):
+    edges = measure.logic_edges(time, signal, supply, rising)
+    return edges[edges > after]
 
 
 def stress(records, folder):
@@ -132,6 +180,7 @@ BENCHES = {
     "quiescent": quiescent,
     "startup": startup,
     "stress": stress,
+    "ratio_change": ratio_change,
 }
 
 

@@ -3,7 +3,7 @@
 set -euo pipefail
 
 # Check the tools that come with the machine
-for tool in ngspice signoff; do
+for tool in ngspice signoff yosys iverilog; do
   if ! command -v "$tool" >/dev/null 2>&1; then
     echo "setup: $tool is not on PATH; the project needs it" >&2
     exit 1

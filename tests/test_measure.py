@@ -182,6 +182,60 @@ def test_window_needs_live_vout(converter):
         regulate(record, 0.0)
 
 
+# A cycle marker spanning several phase cycles, as the phase-2 switch phase does in 3:2
+
+def every_other_cycle(record, first):
+    """A pulse after every second B-to-A transition from cycle first on."""
+    marker = np.zeros(record.time.size)
+    for edge in record.edges[first::2]:
+        start = int(edge / 10e-9) + 1
+        marker[start: start + 5] = record.vout[start: start + 5]
+    return marker
+
+
+@pytest.mark.parametrize("first", [0, 1])
+def test_cycle_marker_sets_the_window(converter, first):
+    record = converter(IDLE, CURRENTS, drift=0.002)
+    marker = every_other_cycle(record, first)
+    figures = measure.regulation(record.time, record.vout, record.vin, record.ivin, record.phase,
+                                 record.low, ILOAD, COUT, 0.0, cycle=marker)
+
+    # Whole marker cycles only, while PH still counts every change in them
+    marked = list(range(first, len(IDLE) + 1, 2))
+    start, stop = marked[0], marked[-1]
+    assert figures["cycles"] == len(marked) - 1
+    assert figures["changes"] == 2 * (stop - start)
+    assert figures["efficiency"] == pytest.approx(expected_efficiency(record, start, stop), rel=1e-9)
+    window = (record.edges[start], record.edges[stop])
+    assert figures["vout_mean"] == pytest.approx(
+        record.vout_integral(*window) / (window[1] - window[0]), rel=1e-9)
+
+
+def test_cycle_marker_must_follow_a_decision(converter):
+    record = converter(IDLE, CURRENTS)
+    marker = np.roll(every_other_cycle(record, 0), 100)
+    with pytest.raises(MeasureError, match="no phase change"):
+        measure.regulation(record.time, record.vout, record.vin, record.ivin, record.phase,
+                           record.low, ILOAD, COUT, 0.0, cycle=marker)
+
+
+# Ratio changes
+
+@pytest.mark.parametrize("after, count", [(0.5e-6, 3), (2.5e-6, 2), (6.5e-6, 0)])
+def test_level_changes_after(after, count):
+    time = np.arange(0, 8e-6, 10e-9)
+    supply = np.full(time.size, 1.3)
+    level = np.where((time > 1e-6) & (time < 3e-6) | (time > 5e-6), 1.3, 0.0)
+    assert measure.level_changes(time, level, supply, after) == count
+
+
+def test_level_changes_outside_record():
+    time = np.arange(0, 8e-6, 10e-9)
+    supply = np.full(time.size, 1.3)
+    with pytest.raises(MeasureError, match="outside the record"):
+        measure.level_changes(time, supply, supply, 9e-6)
+
+
 # Quiescent current
 
 def test_quiescent_current_known_answer(converter):
@@ -309,3 +363,43 @@ def test_suspect_decisions_garbled_record():
     vout[150:] = np.nan
     with pytest.raises(MeasureError, match="not a number"):
         measure.suspect_decisions(time, vout, low, 1.325)
+
+
+# VIN sense decisions
+
+def sense_record():
+    """Strobes every 0.5 us, a request at the strobes from 2 us and 6 us on, SENSE high from 4 us."""
+    time = np.arange(0, 10e-6, 5e-9)
+    supply = np.full(time.size, 1.3)
+    phase = np.mod(time, 0.5e-6)
+    strobe = np.where((phase > 0.1e-6) & (phase < 0.13e-6), 1.3, 0.0)
+    request = np.where(((time > 1.9e-6) & (time < 2.2e-6)) | (time > 5.9e-6), 1.3, 0.0)
+    up = np.where(time > 5e-6, 1.3, 0.0)
+    sense = np.where((time > 4e-6) & (time < 7e-6), 1.3, 0.0)
+    return time, strobe, request, up, sense, supply
+
+
+def test_sense_samples_at_requested_strobe_ends():
+    samples = measure.sense_samples(*sense_record())
+    times = [sample.time for sample in samples]
+    assert times[0] == pytest.approx(2.13e-6, abs=3e-9)
+    assert len(samples) == 1 + 8
+    assert [(sample.up, sample.below) for sample in samples[:3]] == [(False, False), (True, True), (True, True)]
+    assert samples[-1].below is False
+
+
+@pytest.mark.parametrize("change, down, expected", [(9.9e-6, False, 9.63e-6), (6.9e-6, True, None)])
+def test_deciding_sense(change, down, expected):
+    samples = measure.sense_samples(*sense_record())
+    if expected is None:
+        with pytest.raises(MeasureError, match="below V_dn"):
+            measure.deciding_sense(samples, change, down)
+    else:
+        assert measure.deciding_sense(samples, change, down).time == pytest.approx(expected, abs=3e-9)
+
+
+def test_sense_samples_garbled():
+    time, strobe, request, up, sense, supply = sense_record()
+    sense[100] = np.nan
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.sense_samples(time, strobe, request, up, sense, supply)

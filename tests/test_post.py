@@ -40,11 +40,13 @@ def call(bench, capsys):
 
 
 def converter_vectors(record, bare=False):
+    # No phase-2 pulse, and the ratio held in 2:1 (HOLD high) throughout
+    no_phase_2 = np.zeros(record.time.size)
     if bare:
         return {"time": record.time, "vout": record.vout, "vin": record.vin, "vvin#branch": record.ivin,
-                "ph": record.phase, "low": record.low}
+                "ph": record.phase, "low": record.low, "on58": no_phase_2, "hold": record.vout}
     return {"time": record.time, "v(vout)": record.vout, "v(vin)": record.vin, "i(vvin)": record.ivin,
-            "v(ph)": record.phase, "v(low)": record.low}
+            "v(ph)": record.phase, "v(low)": record.low, "on58": no_phase_2, "hold": record.vout}
 
 
 # Regulation and quiescent benches
@@ -60,9 +62,36 @@ def test_regulation(run, capsys, converter, monkeypatch, bare, binary):
     expected = measure.regulation(record.time, record.vout, record.vin, record.ivin, record.phase,
                                   record.low, 5e-6, 1e-9, 0.5e-6)
     assert list(figures) == ["vout_mean", "ripple_pp", "efficiency", "changes_per_decision",
-                             "changes", "decisions", "suspect_decisions", "cycles"]
+                             "changes", "decisions", "suspect_decisions", "cycles", "ratio_changes"]
     for name, value in expected.items():
         assert figures[name] == [pytest.approx(value, rel=1e-6)]
+    assert figures["ratio_changes"] == [0]
+
+
+def test_regulation_counts_ratio_changes(run, capsys, converter, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_ILOAD", "5u")
+    record = converter(IDLE, CURRENTS, drift=0.002)
+    vectors = converter_vectors(record)
+
+    # Drop HOLD once before the first strobe has decided and twice after it
+    hold = record.vout.copy()
+    for start, stop in ((0.2e-6, 0.5e-6), (5e-6, 6e-6), (20e-6, 30e-6)):
+        hold[(record.time > start) & (record.time < stop)] = 0.0
+    vectors["hold"] = hold
+    write_raw(run / "regulation.raw", vectors)
+    code, figures, _, err = call("regulation", capsys)
+    assert code == 0, err
+    assert figures["ratio_changes"] == [4]
+
+
+def test_regulation_needs_hold(run, capsys, converter, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_ILOAD", "5u")
+    vectors = converter_vectors(converter(IDLE, CURRENTS))
+    del vectors["hold"]
+    write_raw(run / "regulation.raw", vectors)
+    code, _, _, err = call("regulation", capsys)
+    assert code == 1
+    assert "hold" in err
 
 
 def test_regulation_output_capacitance(run, capsys, converter, monkeypatch):
@@ -136,19 +165,41 @@ def test_every_record_is_printed(run, capsys, converter):
 
 # Start-up bench
 
-def test_startup(run, capsys, monkeypatch):
+def startup_vectors(time, vout, first):
+    """READY at 30 us, then a first discharge pulse of the named kind at 31 us and the other at 33 us."""
+    ready = np.where(time > 30e-6, vout, 0.0)
+    early = np.where((time > 31e-6) & (time < 31.5e-6), vout, 0.0)
+    late = np.where((time > 33e-6) & (time < 33.5e-6), vout, 0.0)
+    on4, on58 = (late, early) if first == "32" else (early, late)
+    return {"time": time, "v(vout)": vout, "v(xdut.ready)": ready, "on4": on4, "on58": on58}
+
+
+@pytest.mark.parametrize("first, starts_32", [("32", 1), ("21", 0)])
+def test_startup(run, capsys, monkeypatch, first, starts_32):
     monkeypatch.setenv("SIGNOFF_RAMP_START_US", "10")
     time = np.linspace(0, 300e-6, 3001)
     vout = np.interp(time, [0, 10e-6, 60e-6, 80e-6, 300e-6], [0, 0, 1.40, 1.30, 1.30])
-    write_raw(run / "startup.raw", {"time": time, "v(vout)": vout})
+    write_raw(run / "startup.raw", startup_vectors(time, vout, first))
     code, figures, _, err = call("startup", capsys)
     assert code == 0, err
-    assert figures == {"settle_us": [pytest.approx(60 + 20 * 0.4 - 10, rel=1e-6)]}
+    assert figures == {"settle_us": [pytest.approx(60 + 20 * 0.4 - 10, rel=1e-6)], "starts_32": [starts_32]}
+
+
+def test_startup_without_discharge(run, capsys):
+    time = np.linspace(0, 300e-6, 3001)
+    vout = np.interp(time, [0, 10e-6, 60e-6, 80e-6, 300e-6], [0, 0, 1.40, 1.30, 1.30])
+    vectors = startup_vectors(time, vout, "32")
+    vectors["on4"] = vectors["on58"] = np.zeros(time.size)
+    write_raw(run / "startup.raw", vectors)
+    code, _, out, err = call("startup", capsys)
+    assert (code, out) == (1, "")
+    assert "no discharge" in err
 
 
 def test_startup_not_settled(run, capsys):
     time = np.linspace(0, 300e-6, 3001)
-    write_raw(run / "startup.raw", {"time": time, "v(vout)": np.linspace(0, 1.2, 3001)})
+    vout = np.linspace(0, 1.2, 3001)
+    write_raw(run / "startup.raw", startup_vectors(time, vout, "32"))
     code, _, out, err = call("startup", capsys)
     assert (code, out) == (1, "")
     assert "end of the record" in err

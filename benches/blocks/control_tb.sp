@@ -23,7 +23,10 @@ RREF REFSRC VREF 100k
 
 XCMP VOUTC VREF STROBE LOW 0 comparator
 XPFM CLK LOW READY STROBE PH VOUTP 0 pfm
-XNOV PH READY ON1 ON2 ON3 ON4 ON1B ON2B ON3B ON4B VOUTN 0 nonoverlap
+* 2:1 selection: the PH-low level charges through S1 and S2 with the auxiliary pair held,
+* the PH-high level discharges through S3 and S4
+XNOV PH READY VOUTN 0 0 0 VOUTN 0 VOUTN VOUTN 0 0 READY ON1 ON1B ON2 ON3 ON3B ON4 ON4B
++ ON58 ON58B ON6 ON6B ON7 ON7B VOUTN 0 nonoverlap
 
 * gate-drive inputs
 CL1 ON1 0 10f
@@ -31,13 +34,13 @@ CL2 ON2 0 10f
 CL3 ON3 0 10f
 CL4 ON4 0 10f
 CL1B ON1B 0 10f
-CL2B ON2B 0 10f
+CL58B ON58B 0 2f
 CL3B ON3B 0 10f
 CL4B ON4B 0 10f
 
 .control
 set num_threads=1
-save v(VOUTC) v(CLK) v(STROBE) v(LOW) v(PH) v(READY) v(ON1) v(ON2) v(ON3) v(ON4) v(ON1B) v(ON2B) v(ON3B) v(ON4B) i(VSUPC) i(VSUPP) i(VSUPN)
+save v(VOUTC) v(CLK) v(STROBE) v(LOW) v(PH) v(READY) v(ON1) v(ON2) v(ON3) v(ON4) v(ON1B) v(ON58B) v(ON3B) v(ON4B) i(VSUPC) i(VSUPP) i(VSUPN)
 tran 1n 64u
 echo "control: transient done"
 meas tran supply find v(VOUTC) at=1u
@@ -56,7 +59,7 @@ meas tran ready_low_on2 max v(ON2) from=0.5u to=3.99u
 meas tran ready_low_on3 max v(ON3) from=0.5u to=3.99u
 meas tran ready_low_on4 max v(ON4) from=0.5u to=3.99u
 meas tran ready_low_onb1 min v(ON1B) from=0.5u to=3.99u
-meas tran ready_low_onb2 min v(ON2B) from=0.5u to=3.99u
+meas tran ready_low_onb2 min v(ON58B) from=0.5u to=3.99u
 meas tran ready_low_onb3 min v(ON3B) from=0.5u to=3.99u
 meas tran ready_low_onb4 min v(ON4B) from=0.5u to=3.99u
 let onmax = ready_low_on1

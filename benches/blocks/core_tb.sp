@@ -29,7 +29,7 @@ R1b s1b on1b 1k
 R3b s3b on3b 1k
 R4b s4b on4b 1k
 
-XB vin 0 b1 b2 b3 b4 bias
+XB vin 0 b1 b2 b3 b4 b5 b6 bias
 XC vin vout 0 ct cb on1 on2 on3 on4 on1b on3b on4b b1 b2 b3 b4 rdyh nrdyh core
 
 .control

@@ -16,10 +16,14 @@ Rclk clksrc clk 1k
 Cout vout 0 1n
 Bload vout 0 i={iload}*min(1,max(0,v(vout)/0.1))
 
-Xdut vin vout vref clk 0 halver
+* MODE = 00 through the inputs' source impedance, so the ratio follows the VIN sense
+Rmode1 mode1 0 1k
+Rmode0 mode0 0 1k
 
-* start at the end of a phase B, as the regulation bench does
-.ic v(vout)=1.30 v(xdut.ct)=1.30 v(xdut.cb)=0 v(xdut.ph)=1.30
+Xdut vin vout vref clk 0 mode1 mode0 halver
+
+* start at the end of a charged state, as the regulation bench does
+.ic v(vout)=1.30 v(xdut.ct)={vdd} v(xdut.cb)=1.30 v(xdut.at)={vdd} v(xdut.ab)=1.30 v(xdut.ph)=0
 + v(xdut.xpre.latched)={vdd} v(xdut.xpre.latched_b)=0
 
 .control

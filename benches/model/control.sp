@@ -18,7 +18,10 @@ Rref refsrc vref 100k
 
 XCMP voutc vref strobe low 0 comparator
 XPFM clk low ready strobe ph voutp 0 pfm
-XNOV ph ready on1 on2 on3 on4 on1b on2b on3b on4b voutn 0 nonoverlap
+* 2:1 selection: the PH-low level charges through S1 and S2 with the auxiliary pair held,
+* the PH-high level discharges through S3 and S4
+XNOV ph ready voutn 0 0 0 voutn 0 voutn voutn 0 0 ready on1 on1b on2 on3 on3b on4 on4b
++ on58 on58b on6 on6b on7 on7b voutn 0 nonoverlap
 
 * gate-drive inputs of the core, as in the control block testbench
 CL1 on1 0 10f
@@ -26,7 +29,7 @@ CL2 on2 0 10f
 CL3 on3 0 10f
 CL4 on4 0 10f
 CL1B on1b 0 10f
-CL2B on2b 0 10f
+CL58B on58b 0 2f
 CL3B on3b 0 10f
 CL4B on4b 0 10f
 

@@ -30,7 +30,7 @@ R4b s4b on4b 1k
 Ict ct 0 pwl(PWL_PROBE)
 Icb cb 0 pwl(PWL_PROBE)
 
-XB vinb 0 b1 b2 b3 b4 bias
+XB vinb 0 b1 b2 b3 b4 b5 b6 bias
 XC vin vout 0 ct cb on1 on2 on3 on4 on1b on3b on4b b1 b2 b3 b4 rdyh nrdyh core
 
 * start at the end of a phase B, as the regulation testbench does

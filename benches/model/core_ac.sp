@@ -12,7 +12,7 @@ Voff off 0 {vo}
 Vct ct 0 dc {vo+0.4} ac 1
 Vcb cb 0 dc {vo/2} ac 0
 
-XB vin 0 b1 b2 b3 b4 bias
+XB vin 0 b1 b2 b3 b4 b5 b6 bias
 XC vin vout 0 ct cb on on on on off off off b1 b2 b3 b4 rdyh nrdyh core
 
 .control

@@ -20,7 +20,7 @@ XPRE vinp vout vreff 0 ready rdyh nrdyh precharge
 
 * bias string, whose taps show whether the poly resistors make noise
 Vvinb vinb 0 dc {vin} ac 1
-XB vinb 0 b1 b2 b3 b4 bias
+XB vinb 0 b1 b2 b3 b4 b5 b6 bias
 
 * thermal noise of the poly resistors
 * The body of res_xhigh_po is a voltage-dependent resistor, which ngspice leaves silent in .noise.
