@@ -292,19 +292,46 @@ def regulation_deck(path, root):
     except OSError as error:
         raise BenchError(f"{path}: {error.strerror or error}") from None
     lines = []
+    found = False
     for line in text.splitlines():
         stripped = line.strip().lower()
         if stripped.startswith(".include") and "core.spice" in stripped:
             continue
         if stripped.startswith(".include") and "halver.spice" in stripped:
-            line = f".include {root / 'spice' / 'halver.spice'}"
+            line = top_level(root)
+            found = True
         if stripped.startswith(".param iload"):
             line = f".param iload={LOAD_COMPARE * 1e6:g}u"
         lines.append(line.replace("{vdd}", "{vin}"))
     deck = "\n".join(lines) + "\n"
-    if ".include" not in deck or "{vin}" not in deck:
+    if not found or "{vin}" not in deck:
         raise BenchError(f"{path} no longer has the include and supply that the model bench rewrites")
     return deck
+
+
+def top_level(root):
+    """The halver top level with the logic's subcircuit written in, and the project root filled in.
+
+    signoff fills in $ROOT only in the decks that it runs itself, and this bench runs its own.
+    """
+    top = root / "spice" / "halver.spice"
+    try:
+        text = top.read_text()
+    except OSError as error:
+        raise BenchError(f"{top}: {error.strerror or error}") from None
+    lines = []
+    for line in text.splitlines():
+        stripped = line.strip().lower()
+        if stripped.startswith(".include"):
+            included = root / line.split()[1].strip("'\"")
+            try:
+                line = included.read_text().replace("$ROOT", str(root))
+            except OSError as error:
+                raise BenchError(f"{included}: {error.strerror or error}") from None
+        lines.append(line)
+    if "$ROOT" in "\n".join(lines):
+        raise BenchError(f"{top} still names $ROOT after its includes are written in")
+    return "\n".join(lines)
 
 
 def phase_waves(changes, stop, edge=2e-9, lead=3e-9, dead=5e-9):

@@ -172,7 +172,8 @@ def test_phase_waves_close_the_bottom_plate_first():
 def test_regulation_deck_takes_the_core_from_the_netlist():
     deck = regulation_deck(ROOT / "benches" / "regulation.sp", ROOT)
     assert "core.spice" not in deck
-    assert str(ROOT / "spice" / "halver.spice") in deck
+    assert ".subckt halver" in deck and ".subckt ratio_logic" in deck
+    assert str(ROOT / "build" / "logic" / "ratio_logic.vvp") in deck and "$ROOT" not in deck
     assert "{vdd}" not in deck and "{vin}" in deck
     assert ".param iload=5u" in deck
 
