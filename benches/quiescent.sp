@@ -19,12 +19,14 @@ Xdut vin vout vref clk 0 mode1 mode0 halver
 
 * start at the end of a charged state
 * Both capacitors have been charged in series with the output (2:1 phase A), so CT = AT = VIN and
-* CB = AB = VOUT, PH is low and READY is latched (LATCHED_B low). The logic starts from its reset
+* CB = AB = VOUT, PH is low and READY is latched (LATCHED_B low). S6 is closed, with its rail-side
+* and AT-side gates at the coupled on level and its gate latch set. The logic starts from its reset
 * state, whose PH-low selection is that charged state. VREF settles about 4 mV below its source
 * because of the precharge divider, so VOUT starts 2 mV above the comparator's trip point, which
 * the idle load reaches in about 15 us.
 .ic v(vout)=1.30 v(xdut.ct)={vdd} v(xdut.cb)=1.30 v(xdut.at)={vdd} v(xdut.ab)=1.30 v(xdut.ph)=0
 + v(xdut.xpre.latched)={vdd} v(xdut.xpre.latched_b)=0
++ v(xdut.g6)={vdd-1.1} v(xdut.g6c)={vdd-1.1} v(xdut.xaxd.g6x)={vdd} v(xdut.xaxd.ls)={vdd} v(xdut.xaxd.lsb)=0
 
 .control
 set num_threads=1

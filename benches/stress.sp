@@ -1,11 +1,11 @@
 halver stress
-* Start-up to 3.6 V and a load step, three times: light load from either toggle state, then full load.
+* Start-up to 3.6 V and a load step, at light load from rest by default. The rows stress_preset and
+* stress_full run the same deck with the toggle preset to phase B and with the full load first.
 .include spice/core.spice
 .include spice/halver.spice
 
-.param ilight=0.5u iheavy=10u
 .param ifirst=0.5u isecond=10u
-.param vout0=0 ph0=0
+.param vout0=0 ph0=0 tstop=120u
 
 Vvin vin 0 pwl(0 0 50u {vdd})
 Vref vrefsrc 0 1.3
@@ -27,34 +27,18 @@ Rmode0 mode0 0 1k
 
 Xdut vin vout vref clk 0 mode1 mode0 halver
 
-* the second start-up begins with VOUT charged and the toggle in phase B
+* a preset start begins with VOUT charged and the toggle in phase B
 .ic v(vout)={vout0} v(xdut.ph)={ph0}
+
+* Each record is a run of its own, because the logic's co-simulation cannot be restarted by
+* a reset within one ngspice run.
+.csparam tstop={tstop}
 
 .control
 set num_threads=1
 option method=gear
-
-* light load, toggle from rest, through start-up and both steps
-tran 1n 120u 0 50n uic
+tran 1n $&tstop 0 50n uic
 rusage time
 write stress.raw all
-
-* light load, toggle preset to phase B, through start-up and the first step
-alterparam vout0=0.6
-alterparam ph0=0.6
-reset
-tran 1n 70u 0 50n uic
-rusage time
-write stress_2.raw all
-
-* full load during the ramp, through start-up and the first step
-alterparam vout0=0
-alterparam ph0=0
-alterparam ifirst=10u
-alterparam isecond=0.5u
-reset
-tran 1n 75u 0 50n uic
-rusage time
-write stress_3.raw all
 .endc
 .end

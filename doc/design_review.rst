@@ -134,3 +134,51 @@ A review of the first whole circuit, by simulation and by reading the landed des
      - minor
      - Every device's reason stands beside it after ``$``, and a ``*`` line above a group is a label.
      - the netlists under ``spice/``
+
+The plan for the 3:2 ratio and its selection was read the same way, by hand, and gave five cases (20 to 24).
+A review of the landed 2:1 design gave two more (25 and 26).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - A count of eight low decisions in a row as the trigger for 3:2 fires in ordinary 2:1 regulation near 3.0 V at full load, where runs of about 14 low decisions occur, so the locked rows would run in 3:2. At a power-up to 2.6 to 2.9 V, 2:1 never reaches regulation and the count never arms.
+     - blocking
+     - The ratio follows a VIN sense with hysteresis (V_dn 2.90 V, V_up 3.05 V). It decides at READY, at each MODE change, once in every 3:2 cycle before phase 2, and in 2:1 at every 16th phase change. The count is gone.
+     - ratio_hold rows on every locked regulation run; ratio_startup and ratio_startup_32; logic row
+   * - 21
+     - S5 and S6 with all their gates on ratiometric taps and a small coupled swing cannot serve both ratios, and R7 = R6/2 lifts AB to 1.81 V when Caux recharges from J.
+     - blocking
+     - S5's CB-side gate swings 0 to VOUT, its middle gate sits at VOUT and its AT-side gate at B5 (0.62 VIN), which works because phase 2 never runs above about 3.15 V. S6's AT-side gate has a level for each state from a g5v0d10v5 latch (the rail-side gate while closed, GND while open), its middle gate sits at B6 (0.50 VIN), and its rail-side on level has a static hold for the long 2:1 hold. R7 is about 0.03 of R6 + R7.
+     - stress row at slow_cold and fast_hot, whose start-up records now pass through 3:2; ratio_change_stress at typical; auxiliary block testbenches (``benches/blocks/aux_tb.sp`` and ``aux_32_tb.sp``) at the three corners
+   * - 22
+     - S5's rail-side gate, coupled from a driver referenced to GND, keeps its level while its source CB falls by about 1.1 V in the phase-2 packet, so its gate-source voltage reaches 2.05 to 2.15 V.
+     - blocking
+     - The CB-side gate of S5 is driven directly between 0 and VOUT. S5 stays open while CB sits at VOUT at the start of phase 2 and conducts only as S3 pulls CB down, so its gate-source voltage stays below VOUT plus the CB excursion without a clamp or bootstrap.
+     - stress in ratio_change at typical; 3:2 block testbench, where CB stays above 0.107 V in phase 2
+   * - 23
+     - The VIN sense was too slow, too coarse and blind: two decisions eight periods apart leave 3:2 up to 19 us after VIN passes V_up, a 25 mV comparator at the tap spreads V_up by 59 mV, the tap shares the gate networks' kicks, MODE = 10 entered 3:2 at 3.6 V without a sense, and one-step charging of both capacitors gives 39 mV of ripple at 3.10 V.
+     - serious
+     - The logic senses before every entry into phase 2 and never enters it after a sense that found VIN above V_up. The sense has a divider of its own and a comparator sized for offset, and MODE = 10 senses against V_up from the first strobe after READY. 3:2 charges Cfly and Caux at separate decisions, so every packet is one q.
+     - ratio_change_vin_down and ratio_change_vin_up; ripple_32 at 3.10 V; sense block testbench (``benches/blocks/sense_tb.sp``)
+   * - 24
+     - The 3:2 rows add about 60 CPU minutes at the cost per CLK edge of the 2:1 runs, so CI would pass 30 minutes.
+     - serious
+     - Each 3:2 run starts at the steady state of its own operating point (the end of a charged state, worked out in the deck) and stops one whole 3:2 cycle after the first steady phase change. The measured cost of the new blocks in every run is in the CI time section of the README.
+     - ``.ci/run``, which prints the simulation CPU minutes of every testbench
+   * - 25
+     - A working note with instructions for running the fault checks, naming a path of one machine, stood at the root of the repository.
+     - minor
+     - The note is removed, and such notes are kept out of the tree.
+     - the repository's tree
+   * - 26
+     - The core testbench at the crossing of slow devices, 0 C, 3.6 V and typical passives gave 1.930 V on the S1 rail-side device at the end of the VIN ramp, 50 mV under the 1.98 V rule.
+     - serious
+     - The figure came from the core schematic that still carried an estimated 15 fF from the S1 mid node to ground, which holds that node down while the drain junction of the open rail-side device cannot lift it within the ramp. The stress testbench at that crossing, run once outside CI, stays at or below 1.837 V on the schematic and 1.817 V on the extracted core, so the margin is at least 100 mV and no change was made.
+     - stress testbench at slow_cold_high, schematic and extracted core (``doc/crossings.md``)

@@ -237,9 +237,13 @@ def deciding_sense(samples, change, down):
     return wanted[-1]
 
 
-def first_discharge_32(time, vout, ready, bottom_21, phase_2):
-    """1 if the first discharge after READY is a 3:2 phase 2, 0 if it is a 2:1 phase B."""
+def first_discharge_32(time, vout, ready, bottom_21, phase_2, live=0.6):
+    """1 if the first discharge after READY is a 3:2 phase 2, 0 if it is a 2:1 phase B.
+
+    Edges while VOUT is below live are the drivers' noise at power-up, not logic.
+    """
     starts = logic_edges(time, ready, vout, rising=True)
+    starts = starts[np.interp(starts, time, vout) > live]
     if not starts.size:
         raise MeasureError("READY never rises in the record")
     firsts = []

@@ -33,11 +33,14 @@ class RawFile:
         self.flags = header.get("flags", "")
         self.names = names
         self.data = data
+        # Keep names that appear twice, as ngspice writes the branch currents of a multi-port
+        # XSPICE bridge, but refuse to read them
         self.index = {}
+        self.ambiguous = set()
         for column, name in enumerate(names):
             key = canonical_name(name)
             if key in self.index:
-                raise RawFileError(f"{self.path}: vector {name} appears twice")
+                self.ambiguous.add(key)
             self.index[key] = column
 
     @property
@@ -55,6 +58,8 @@ class RawFile:
         key = canonical_name(name)
         if key not in self.index:
             raise RawFileError(f"{self.path}: no vector {name}")
+        if key in self.ambiguous:
+            raise RawFileError(f"{self.path}: vector {name} appears twice")
         return self.data[:, self.index[key]]
 
     @property

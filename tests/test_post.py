@@ -166,11 +166,15 @@ def test_every_record_is_printed(run, capsys, converter):
 # Start-up bench
 
 def startup_vectors(time, vout, first):
-    """READY at 30 us, then a first discharge pulse of the named kind at 31 us and the other at 33 us."""
-    ready = np.where(time > 30e-6, vout, 0.0)
-    early = np.where((time > 31e-6) & (time < 31.5e-6), vout, 0.0)
-    late = np.where((time > 33e-6) & (time < 33.5e-6), vout, 0.0)
+    """READY at 40 us, then a first discharge pulse of the named kind at 41 us and the other at 43 us.
+
+    Both outputs also pulse while VOUT is still near 0, as the drivers do at power-up.
+    """
+    ready = np.where((time > 40e-6) | (time < 0.3e-6), vout + 1e-6, 0.0)
+    early = np.where((time > 41e-6) & (time < 41.5e-6), vout, 0.0)
+    late = np.where((time > 43e-6) & (time < 43.5e-6), vout, 0.0)
     on4, on58 = (late, early) if first == "32" else (early, late)
+    on4 = np.where((time > 0.1e-6) & (time < 0.2e-6), vout + 1e-6, on4)
     return {"time": time, "v(vout)": vout, "v(xdut.ready)": ready, "on4": on4, "on58": on58}
 
 

@@ -152,3 +152,18 @@ def test_time_going_backwards(tmp_path):
     write_raw(tmp_path / "bench.raw", {"time": [0, 2e-9, 1e-9], "vout": [1.3, 1.3, 1.3]})
     with pytest.raises(RawFileError, match="backwards"):
         read_raw(tmp_path / "bench.raw")
+
+
+def test_repeated_name_refused_only_when_read(tmp_path):
+    # ngspice names each port current of a multi-port XSPICE bridge the same
+    path = tmp_path / "bench.raw"
+    text = ("Title: bridge\nDate: x\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 4\n"
+            "No. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(out)\tvoltage\n"
+            "\t2\ti(a.x.aout)\tcurrent\n\t3\ti(a.x.aout)\tcurrent\nValues:\n"
+            "0\t0\n\t1.3\n\t1e-6\n\t2e-6\n1\t1e-9\n\t1.2\n\t3e-6\n\t4e-6\n")
+    path.write_text(text)
+    record = read_raw(path)
+    assert record.vector("v(out)").tolist() == [1.3, 1.2]
+    assert record.has("i(a.x.aout)")
+    with pytest.raises(RawFileError, match="appears twice"):
+        record.vector("i(a.x.aout)")

@@ -25,6 +25,7 @@ Xdut vin vout vref clk 0 mode1 mode0 halver
 * start at the end of a charged state, as the regulation bench does
 .ic v(vout)=1.30 v(xdut.ct)={vdd} v(xdut.cb)=1.30 v(xdut.at)={vdd} v(xdut.ab)=1.30 v(xdut.ph)=0
 + v(xdut.xpre.latched)={vdd} v(xdut.xpre.latched_b)=0
++ v(xdut.g6)={vdd-1.1} v(xdut.g6c)={vdd-1.1} v(xdut.xaxd.g6x)={vdd} v(xdut.xaxd.ls)={vdd} v(xdut.xaxd.lsb)=0
 
 .control
 set num_threads=1

@@ -1,23 +1,29 @@
 # aboard-halver
 
-aboard-halver is a 2:1 switched-capacitor step-down converter on SKY130, designed at transistor level.
-It makes a 1.30 V always-on rail of up to 10 uA for a wearable biosignal chip from a 3.0 to 3.6 V cell.
-Every switch is a stack of two 1.8 V devices (nfet_01v8 or pfet_01v8), and every cascode gate is AC-coupled to a driver supplied from the output and swung about its bias point, as in the driven-cascode Class-D stage (J. Fritzin, C. Svensson, A. Alvandpour, "Analysis of a 5.5 V Class-D Stage Used in +30 dBm Outphasing RF PAs in 130nm and 65nm CMOS", sections II and III).
+aboard-halver is a switched-capacitor step-down converter on SKY130, designed at transistor level.
+It makes a 1.30 V always-on rail of up to 10 uA for a wearable biosignal chip from a lithium cell.
+From 3.0 to 3.6 V it divides by two (2:1). Below about 2.9 V, where 2:1 can no longer hold the rail at full load, it switches to a 3:2 ratio with an auxiliary capacitor and keeps the rail down to a cell of about 2.6 V. Synthesised logic chooses the ratio from a VIN sense, with hysteresis, and the MODE1 and MODE0 inputs can force it.
+Every switch is a stack of 1.8 V devices (nfet_01v8 or pfet_01v8), and every cascode gate of the 2:1 stage is AC-coupled to a driver supplied from the output and swung about its bias point, as in the driven-cascode Class-D stage (J. Fritzin, C. Svensson, A. Alvandpour, "Analysis of a 5.5 V Class-D Stage Used in +30 dBm Outphasing RF PAs in 130nm and 65nm CMOS", sections II and III).
 Regulation is pulse-frequency: a StrongARM comparator is strobed at each edge of the 1 MHz clock, and each decision that finds VOUT below VREF changes the converter's phase exactly once.
 
 ```
- VIN ─┬──────────────┬───────────────────────────────┐
-      │              │                               │
-  precharge        bias                   ┌──────── core ─────────┐
-  (g5v0d10v5,      (taps B1..B4,          │ power_stage           │
-   VIN reset,       section MIM)          │  S1 VIN-CT  S3 CT-VOUT │
-   READY latch)      │                    │  S2 CB-VOUT S4 CB-GND  │
-      │ READY        └──────────────────► │  Cfly 20 pF CT-CB      │
-      │ RDYH/NRDYH ─────────────────────► │ gate_drive             │
-      │                                   └──────▲────────────────┘
-      │                                          │ ON1..ON4
+ VIN ─┬─────────────┬──────────────┬───────────────────────────────────┐
+      │             │              │                                   │
+  precharge       bias          sense (VIN taps          ┌──────── core ─────────┐
+  (g5v0d10v5,     (taps B1..B6,  at V_dn and V_up,      │ power_stage S1..S4     │
+   VIN reset,      section MIM)   StrongARM)            │ Cfly 20 pF CT-CB       │
+   READY latch)     │              │ SENSE              │ gate_drive             │
+      │ READY       ├──────────────┼──────────────────► └──────▲────────────────┘
+      │             │              ▼                           │ ON1..ON4
+      │             │        ratio_select (RTL,         ┌──────┴────────────────┐
+      │             │        sky130_fd_sc_hd, d_cosim)  │ aux_stage S5..S8       │
+      │             │        selections, HOLD, SREQ ──► │ Caux 10 pF AT-AB       │
+      │             └─────────────────────────────────► │ aux_drive              │
+      │                            │                    └──────▲────────────────┘
+      │                            ▼                           │ ON58, ON6, ON7
  CLK ─► pfm (edge strobe) ─► comparator ─► pfm (toggle PH) ─► nonoverlap
  VREF ─────────────────────► (VOUT vs VREF)
+ MODE1, MODE0 ─► ratio_select
  VOUT ◄── every block of the low-voltage domain is supplied from VOUT
 ```
 
@@ -28,10 +34,11 @@ The Python model and its parameters are described in `doc/model.md`.
 
 | Port | Direction | Range | Notes |
 |---|---|---|---|
-| VIN | supply | 3.0 to 3.6 V | cell; may ramp from 0 in 50 us |
+| VIN | supply | 2.6 to 3.6 V | cell; may ramp from 0 in 50 us; 2:1 from 3.0 V up, 3:2 below V_dn |
 | VOUT | output | 1.30 V, 0 to 10 uA | 1 nF external capacitor; supplies the low-voltage domain |
 | VREF | input | 1.30 V | from an always-on reference through 100 kOhm; 2 pF MIM filter inside |
 | CLK | input | 1 MHz, 0 to 1.3 V | 1 kOhm source, 5 ns edges, present from the start of the VIN ramp |
+| MODE1, MODE0 | input | 0 or VOUT | 00 and 11 automatic, 01 2:1 only, 10 3:2 whenever VIN is below V_up |
 | GND | ground | 0 V | substrate |
 
 ## Results
@@ -127,7 +134,7 @@ The layout fault in `signoff/core.toml` leaves the deep n-well out under the S4 
 
 ## Design notes
 
-The four switches and their drives are as follows.
+The four switches of the 2:1 stage and their drives are as follows.
 
 | Switch | Devices (rail side, cap side) | Rail-side gate | Cascode gate |
 |---|---|---|---|
@@ -151,9 +158,47 @@ Series NMOS inside the logic gates and the comparator keep their body at GND.
 Every sign-off testbench runs with reltol = 2e-4, chgtol = 1e-15 and the KLU solver; the block testbenches outside CI keep reltol = 1e-4. At the defaults, and at reltol = 3e-4 or above, the comparator latch and the phase toggle jumped to their other state within one accepted time step (see the design failures), and the rows one_change_per_decision and suspect_decisions hold every regulation run to honest latches.
 The regulation rows therefore also hold every run to one phase change per low decision and to no low decision taken with VOUT more than 25 mV (the comparator's 3-sigma offset budget) above VREF.
 
+### 3:2 ratio
+
+The 2:1 stage is unchanged. An auxiliary capacitor Caux of 10 pF (top plate AT, bottom plate AB) and four more switches stand beside it.
+In 3:2 each low decision takes one step, so a cycle is three phase changes:
+
+| Step | Closed | Result |
+|---|---|---|
+| 1a | S1 S2 | Cfly charges from VIN into VOUT |
+| 1b | S1 S2 S6 S7 | Caux charges the same way, Cfly holds |
+| 2 | S3 S5 S8 | Cfly and Caux in series from VOUT to GND, CB = AT at the junction VOUT - VIN/3 |
+
+In 2:1, S6 and S7 stay closed (HOLD), so Caux is parked at VIN and VOUT and switches no charge.
+The state after step 1b is the state of 2:1 phase A, so the ratio changes only there and a change moves no switch.
+
+| Switch | Devices | Gates |
+|---|---|---|
+| S5 CB-AT | three nfet 10, 10 and 5/0.15 in deep n-wells | CB side driven 0 or VOUT, middle at VOUT, AT side at B5 (0.62 VIN) |
+| S6 VIN-AT | three pfet 8/0.25, 8/0.25, 8/0.15 | VIN side coupled with a restore pair to VIN and a static hold of its on level, middle at B6 (0.50 VIN), AT side from a g5v0d10v5 latch (the VIN-side gate's level while closed, GND while open) |
+| S7 AB-VOUT | two pfet 20/0.15 | VOUT side driven directly, cascode at GND |
+| S8 AB-GND | two nfet 10/0.15 | GND side driven directly, cascode at VOUT |
+
+S5's CB-side gate is driven from VOUT rather than referenced to CB, because S5 stays open while CB is still at VOUT at the start of phase 2 and conducts only as S3 pulls CB down. Its gate-source voltage therefore stays below VOUT plus the CB excursion.
+
+The non-overlap block turns PH into two windows, one for each PH level, each with an early edge for the bottom-plate switches and a late edge for the top-plate ones. ratio_select keeps a selection for each PH level (CHARGED, CHARGE1, DISCHARGE21 or DISCHARGE32) and changes only the selection of the level that is not active, so the logic works one decision ahead and the phase toggle still sets the time of every change.
+The logic is clocked at the end of each strobe through a latch-based clock gate. It senses VIN at the first strobe after READY, at each MODE change, once in every 3:2 cycle before phase 2, and in 2:1 at every 16th phase change.
+The sense compares a tap of its own divider with VREF, at 1.30/2.90 of VIN while 2:1 is wanted and 1.30/3.05 while 3:2 is wanted, so the ratio has 150 mV of hysteresis.
+
+ratio_select synthesises to 60 cells of sky130_fd_sc_hd (stretch budget 40). In the converter's testbenches its netlist runs through d_cosim in Icarus, and each output reaches the analog blocks through one inverter supplied from VOUT.
+The logic draws no current in the simulation, so its supply current is an estimate from the Liberty tables (`python3 -m halver.liberty_estimate`):
+
+| Estimate from Liberty | Figure | Liberty corner |
+|---|---|---|
+| leakage | 0.17 nA | tt_025C_1v80, not scaled to 1.30 V |
+| energy of an ungated strobe (clock gate and strobe inverter) | 21.9 fJ, so 34 nA from VOUT at 2 MHz | ss_n40C_1v28, scaled by (1.30/1.28)^2 |
+| energy of a clocked strobe | 205 fJ | ss_n40C_1v28, scaled as above |
+
+The ungated strobes keep about 34 nA on VOUT at no load, where the plan allows leakage only. It is listed in `signoff/pending`.
+
 ## Running it
 
-You need the sign-off command `signoff` on the PATH, ngspice 45, Magic, netgen, KLayout with its Python module under `$PYTHON_EXE`, and the SKY130 PDK under `$PDK_ROOT`.
+You need the sign-off command `signoff` on the PATH, ngspice 45, yosys with read_slang, Icarus Verilog, Magic, netgen, KLayout with its Python module under `$PYTHON_EXE`, and the SKY130 PDK under `$PDK_ROOT`.
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 Two commands set up and run everything on a fresh machine:
@@ -182,9 +227,10 @@ These targets run outside CI:
 
 | Path | Contents |
 |---|---|
-| `spice/` | one subcircuit a block: power_stage, gate_drive, bias, precharge, comparator, pfm, nonoverlap, and the levels core and halver |
+| `spice/` | one subcircuit a block: power_stage, gate_drive, aux_stage, aux_drive, bias, precharge, comparator, sense, pfm, nonoverlap, the d_cosim wrapper ratio_logic, and the levels core and halver |
+| `rtl/` | ratio_select in SystemVerilog, its testbench, the synthesis script and the make rules of the logic |
 | `layout/` | the klayout.db script of the core, the Magic script that writes the PDK's device cells, the picture script |
-| `benches/` | the ngspice testbenches that signoff runs (regulation, quiescent, startup, stress, stack_ron) |
+| `benches/` | the ngspice testbenches that signoff runs (regulation, quiescent, startup, stress, stack_ron, ratio_change) |
 | `benches/model/` | the block decks of the model bench |
 | `benches/blocks/` | block testbenches and their configuration, outside CI |
 | `halver/` | measurement code called after each testbench (efficiency, ripple, settling, terminal stress, decision counts), the Python model, its bench and its plots |

@@ -139,3 +139,62 @@ The planted fault loads both S1 driver inputs (ON1 and ON1B) with 1 pF. Their sl
 
 With the held S1 cascode gate network of the stack on-resistance notes drawn into the core, the startup testbench at slow_cold (extracted core) asserted READY near 58 us with VOUT at 1.18 V, after which PH stayed high, no phase change followed and VOUT sagged to 1.04 V by 100 us. The schematic run of the same network had started in 61.0 us.
 The cause is not known yet, so the network is not adopted, and the drawn core keeps the 2 MOhm resistor to B1.
+
+## Logic co-simulation cut trtol to 1
+
+The first regulation run with ratio_select through d_cosim (typical, 3.3 V, 5 uA, 8.2 us, schematic) took 91 s against 27 s without it.
+ngspice lowers trtol from 7 to 1 for the whole circuit as soon as any XSPICE A device is present, so the truncation error control took about twice the time points.
+The configurations now set the control variable `xtrtol=7`, which keeps ngspice's own trtol, and the same run took 40 s.
+
+## Selection gates cost as much as the rest of the non-overlap block
+
+The selection gates that let each PH level close any switch set (seven AOI gates and their inverters, 74 devices) raised the cost of the same 8.2 us regulation run from 17.8 s to 28.6 s (typical, schematic, runs side by side).
+Every device is evaluated at every time step whether it switches or not.
+The configurations now pass `bypass=1`, which skips devices whose terminals have not moved, and the run with the logic took 31.1 s against 38.6 s.
+The rest of the added cost is listed with the CI time in the README.
+
+## Clock gate latch unknown at the start of a co-simulation
+
+The synthesised netlist's outputs went unknown in d_cosim, because the clock gate's latch is never transparent before the first strobe, so the gated clock is unknown when the reset ends.
+The simulation wrapper now gives one strobe inside its 5 ns reset hold, as the strobes ahead of READY do in the chip.
+
+## Idle current of the clock gate
+
+The first clock gating, four gate cells side by side on the strobe, cost 64 fJ per ungated strobe by the Liberty tables, about 99 nA from VOUT at 2 MHz.
+Cascading the gates behind one brought it to 22 fJ, about 34 nA, which is still far above the leakage that the plan allows at no load.
+Reaching leakage needs a clock that runs only when there is work, such as the comparator's low pulse or the sense strobe, which is not built yet.
+
+## Auxiliary stage, S6 AT-side gate too weak
+
+Driven from one g5v0d10v5 follower, the AT-side gate of S6 settled 0.66 V below VIN, so Caux charged at 0.1 V/us and the junction went to -0.41 V (3:2 block testbench, typical).
+The gate now follows the rail-side gate through a g5v0d10v5 pass device while S6 is closed.
+
+## Auxiliary stage, S6 AT-side gate stressed at READY
+
+S6's AT-side device saw 2.96 V from gate to drain when the first closing of S7 lifted the parked AT by VOUT while its gate sat at GND (2:1 block testbench, typical, 3.6 V).
+The gate latch is now held set until READY, and AT is parked at 0.55 VIN through 0.5 MOhm park resistors. With 1 MOhm the ramp lag still gave 2.006 V.
+
+## Auxiliary stage, S6 leakage at fast_hot
+
+S6 leaked 62 nA from VIN in phase 2 at ff, 70 C (3:2 block testbench).
+Lengthening the rail-side device to l = 0.25 cut it to 5.9 nA but moved 1.85 V onto that device. Lengthening the middle device as well rebalanced the stack to at most 1.80 V.
+
+## Auxiliary stage, S5 AT-side gate near the limit
+
+With B5 at 0.67 VIN the AT-side device of S5 reached 1.89 V from gate to source in phase 2 at 3.1 V (3:2 block testbench).
+B5 is now 0.62 VIN, which gives 1.74 V there, and the same device's drain-to-source voltage in 2:1 stays at most 1.38 V.
+
+## Stress testbench records after a reset
+
+The stress testbench ran its three records in one ngspice run with `reset` between them. With the logic in place, the second and third records reported "This VVP simulation has already run and can not be reused", and the co-simulation saw no inputs.
+Each record is now a run of its own, selected by the deck's parameters. The stress row runs the light-load start-up, and the rows stress_preset and stress_full run the other two at the same corners and limit.
+
+## Repeated vector names in a whole-circuit raw file
+
+`write ... all` in the ratio-change testbench wrote each port current of the logic's output bridge under one name, and the raw reader refused the file.
+The reader now keeps such names and refuses only a read of one of them.
+
+## S6 gates taken from the operating point
+
+The first ratio-change run (typical, schematic) gave 2.49 V from drain to gate on S6's AT-side device within the first 1.5 us, because the operating point left the coupled rail-side gate of S6 far below VIN and nothing restores a closed gate.
+The steady-state testbenches now start S6 as it is in a charged state, with both gates at the coupled on level and the gate latch set. After the first 1.5 us the same record stays at or below 1.72 V.
