@@ -7,8 +7,8 @@ XPRE VIN VOUT VREF GND READY RDYH NRDYH precharge
 XBIAS VIN GND B1 B2 B3 B4 B5 B6 bias
 XPFM CLK LOW READY STROBE PH VOUT GND pfm
 XCMP VOUT VREF STROBE LOW GND comparator
-XSENSE VIN VREF STROBE SREQ SUP SENSE VOUT GND sense
-XLOGIC STROBE PH READY SENSE MODE1 MODE0 LT LTB LB LP LX HT HTB HB HP HX HOLD SREQ SUP VOUT GND ratio_logic
+XSENSE VIN VREF STROBE SREQ SUP SENSE STROBED VOUT GND sense
+XLOGIC STROBED PH READY SENSE MODE1 MODE0 LT LTB LB LP LX HT HTB HB HP HX HOLD SREQ SUP VOUT GND ratio_logic
 XNOV PH READY LT LTB LB LP LX HT HTB HB HP HX HOLD ON1 ON1B ON2 ON3 ON3B ON4 ON4B
 + ON58 ON58B ON6 ON6B ON7 ON7B VOUT GND nonoverlap
 XCORE VIN VOUT GND CT CB ON1 ON2 ON3 ON4 ON1B ON3B ON4B B1 B2 B3 B4 RDYH NRDYH core

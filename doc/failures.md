@@ -198,3 +198,10 @@ The reader now keeps such names and refuses only a read of one of them.
 
 The first ratio-change run (typical, schematic) gave 2.49 V from drain to gate on S6's AT-side device within the first 1.5 us, because the operating point left the coupled rail-side gate of S6 far below VIN and nothing restores a closed gate.
 The steady-state testbenches now start S6 as it is in a charged state, with both gates at the coupled on level and the gate latch set. After the first 1.5 us the same record stays at or below 1.72 V.
+
+## Change to 3:2 decided below the V_dn window
+
+In the ratio-change testbench (typical, extracted core) the sense that decided the change to 3:2 came at VIN = 2.816 V, below the 2.85 to 2.95 V window of the row ratio_change_vin_down. The sense's own threshold lies near 2.90 V.
+In 2:1 the logic senses only at every 16th phase change, so that the sense costs little energy (the plan's rule of at most once every 8 CLK periods). At full load near 2.9 V a change comes at about every strobe, so 16 changes take about 8 us, in which the 14 mV/us ramp moves VIN by up to 112 mV.
+A shorter count would break the plan's rule on the sense rate. The row stays in `signoff/pending` with this first attempt recorded.
+The change back to 2:1 is decided at 3.048 V, inside its window, because 3:2 senses once in every cycle.
