@@ -1,7 +1,7 @@
 # halver datasheet
 
-halver is a 2:1 switched-capacitor step-down converter in SKY130 that makes a 1.30 V always-on rail of up to 10 uA from a 3.0 to 3.6 V cell.
-It is built from 1.8 V devices only. Each of its four switches is a stack of two nfet_01v8 or pfet_01v8 devices, and each cascode gate is AC-coupled to a driver supplied from VOUT and swung about its bias point, so the blocked voltage is shared through the whole cycle.
+halver is a switched-capacitor step-down converter in SKY130 that makes a 1.30 V always-on rail of up to 10 uA from a lithium cell. It divides by two from 3.0 to 3.6 V and changes to a 3:2 ratio below about 2.9 V, which holds the rail down to a cell of 2.6 V.
+Its switches are stacks of 1.8 V devices. Each of the four switches of the 2:1 stage is a stack of two nfet_01v8 or pfet_01v8 devices, and each of their cascode gates is AC-coupled to a driver supplied from VOUT and swung about its bias point, so the blocked voltage is shared through the whole cycle.
 Regulation is pulse-frequency. A StrongARM comparator is strobed at each edge of the 1 MHz clock, and each decision that finds VOUT below VREF changes the converter's phase once.
 The converter idles in the last phase that it reached, so its own current falls with the load.
 
@@ -35,7 +35,17 @@ The precharge block charges VOUT from VIN at power-up, asserts READY when VOUT f
 | VOUT | output | 1.30 V, 0 to 10 uA | needs 1 nF to GND outside halver, and supplies halver's own low-voltage blocks |
 | VREF | input | 1.30 V | from an always-on reference through 100 kOhm, filtered inside by 2 pF of MIM |
 | CLK | input | 1 MHz, 0 to 1.3 V | 1 kOhm source, 5 ns edges, present from the start of the VIN ramp |
+| MODE1, MODE0 | input | 0 or VOUT | ratio selection, see below; tie both to GND for automatic selection |
 | GND | ground | 0 V | also the substrate tie |
+
+| MODE1 MODE0 | Ratio |
+|---|---|
+| 00, 11 | automatic: 2:1 until the VIN sense finds VIN below V_dn (about 2.90 V), 3:2 until it finds VIN above V_up (about 3.05 V) |
+| 01 | 2:1 only |
+| 10 | 3:2 whenever VIN is below V_up, 2:1 above it |
+
+The sense decides at the first strobe after READY, at each MODE change, once in every 3:2 cycle before its discharge step, and in 2:1 at every 16th phase change. A power-up below V_dn therefore starts in 3:2.
+MODE is sampled at the end of a strobe without a synchroniser, so drive it from logic that changes it away from the CLK edges.
 
 The CLK and VREF pins load the system's clock and reference, so part of halver's work is paid there.
 The loads below come from the port-load testbench (`make ports`, `benches/blocks/ports_tb.sp`: the whole converter at VIN 3.3 V and 5 uA, every block on its schematic, three corners); `doc/ports.md` has the method.
@@ -57,7 +67,7 @@ halver is specified for the conditions below, and its testbenches apply them. Th
 
 | Condition | Value |
 |---|---|
-| VIN | 3.0 to 3.6 V |
+| VIN | 3.0 to 3.6 V in 2:1; 2.6 to about 3.05 V in 3:2 (typical corner only so far) |
 | Temperature | 0 to 70 C |
 | Load on VOUT | 0 to 10 uA |
 | Output capacitor | 1 nF |
@@ -164,15 +174,19 @@ halver is delivered as SPICE subcircuits, one for each block, and the top level 
 
 | Subcircuit | File | Ports |
 |---|---|---|
-| halver | `spice/halver.spice` | VIN VOUT VREF CLK GND |
+| halver | `spice/halver.spice` | VIN VOUT VREF CLK GND MODE1 MODE0 |
 | core | `spice/core.spice` | VIN VOUT GND CT CB ON1 ON2 ON3 ON4 ON1B ON3B ON4B B1 B2 B3 B4 RDYH NRDYH |
 | power_stage | `spice/power_stage.spice` | VIN VOUT GND CT CB G1 G1C G2 G2C G3 G3C G4 G4C RDYH NRDYH |
 | gate_drive | `spice/gate_drive.spice` | ON1 ON2 ON3 ON4 ON1B ON3B ON4B B1 B2 B3 B4 VIN VOUT GND G1 G1C G2 G2C G3 G3C G4 G4C RDYH NRDYH |
-| bias | `spice/bias.spice` | VIN GND B1 B2 B3 B4 |
+| bias | `spice/bias.spice` | VIN GND B1 B2 B3 B4 B5 B6 |
+| aux_stage | `spice/aux_stage.spice` | VIN VOUT GND CB AT AB G5 G5C G6 G6B G6C G7 G8 RDYH NRDYH |
+| aux_drive | `spice/aux_drive.spice` | ON58 ON58B ON6 ON6B ON7 ON7B VIN VOUT GND CB G5 G6 G6C G7 G8 RDYH NRDYH |
+| sense | `spice/sense.spice` | VIN VREF STROBE SREQ SUP SENSE STROBED VOUT GND |
+| ratio_logic | `spice/ratio_logic.spice` | STROBE PH READY SENSE MODE1 MODE0 LT LTB LB LP LX HT HTB HB HP HX HOLD SREQ SUP VOUT GND (the synthesised ratio_select through d_cosim) |
 | precharge | `spice/precharge.spice` | VIN VOUT VREF GND READY RDYH NRDYH |
 | comparator | `spice/comparator.spice` | VOUT VREF STROBE LOW GND |
 | pfm | `spice/pfm.spice` | CLK LOW READY STROBE PH VOUT GND |
-| nonoverlap | `spice/nonoverlap.spice` | PH READY ON1 ON2 ON3 ON4 ON1B ON2B ON3B ON4B VOUT GND |
+| nonoverlap | `spice/nonoverlap.spice` | PH READY LT LTB LB LP LX HT HTB HB HP HX HOLD ON1 ON1B ON2 ON3 ON3B ON4 ON4B ON58 ON58B ON6 ON6B ON7 ON7B VOUT GND |
 
 The block schematics carry junction areas and estimated wire loads. To simulate the drawn core in place of its schematic, run `signoff extract signoff/core.toml` and include `build/extracted/core.spice` in place of `spice/core.spice`, `spice/power_stage.spice` and `spice/gate_drive.spice`.
 
@@ -194,6 +208,7 @@ The testbenches in `benches/` show how halver must be driven and loaded. Each fe
 | startup | VIN ramp of 50 us at 10 uA and the time until VOUT stays in its window |
 | stress | largest voltage between two terminals of every 1.8 V device through start-up and load steps |
 | stack_ron | the S1 stack driven about its bias against the same stack at static bias |
+| ratio_change | VIN from 3.3 V down to 2.6 V and back in 50 us ramps at 10 uA, with both ratio changes |
 
 `signoff help spec` describes the options of `signoff sim`, such as `--at vdd=3.0` for another supply.
 
@@ -211,10 +226,15 @@ To simulate halver in a plain ngspice deck, copy the kit's `<PDK_ROOT>/sky130A/l
 .include spice/comparator.spice
 .include spice/pfm.spice
 .include spice/nonoverlap.spice
+.include spice/sense.spice
+.include spice/aux_stage.spice
+.include spice/aux_drive.spice
 .include spice/halver.spice
 
-Xconv vin vout vref clk 0 halver
+Xconv vin vout vref clk 0 mode1 mode0 halver
 ```
+
+`spice/halver.spice` includes `spice/ratio_logic.spice`, whose d_cosim model names the compiled logic as `$ROOT/build/logic/ratio_logic.vvp`. Run `make logic` first, and replace `$ROOT` with the project's folder in a deck that signoff does not run. Add `set xtrtol=7` to the control section, or ngspice lowers trtol to 1 for the whole circuit because of the logic's bridges.
 
 Run every deck with the simulator options that `signoff/halver.toml` sets under `[spice]`, with `method=gear` and a maximum time step of 50 ns. At the default tolerances the latches of the comparator and the phase toggle can jump to the other state within one time step, which gives false decisions.
 Run ngspice single-threaded (`set num_threads=1`) to keep runs repeatable, and take idle current from a transient, because a failed operating point falls back to a transient one and can leave the latches metastable.
@@ -235,7 +255,9 @@ A deck of this form was run for 3 us at tt on the schematics to check that it lo
 
 ## Not yet covered
 
-- Only the core is drawn. Every other block is simulated from its schematic with estimated wire loads, and its area is not in the core's figure.
+- Only the 2:1 core is drawn. Every other block, the auxiliary stage among them, is simulated from its schematic with estimated wire loads, and its area is not in the core's figure.
+- The 3:2 ratio is simulated at the typical corner only, without mismatch.
+- The logic's supply current is an estimate from the Liberty tables (about 34 nA from VOUT at no load), because d_cosim draws none. Its OpenROAD flow and timing are not run yet.
 - The model leaves mismatch out, and its noise figure is an estimate from .noise.
 - The port loads come from the schematic netlist at VIN 3.3 V.
 - The stack on-resistance stretch row reads 1.9 % on the drawn design (`doc/stack_ron.md` records the gate network that met it on the schematic).
