@@ -43,6 +43,7 @@ module ratio_select (
     logic only21;
     logic want32_next;
     logic into_charge1;
+    logic into_charged32;
     logic falling_change;
     logic last_pair;
     logic request;
@@ -104,9 +105,13 @@ module ratio_select (
             ring <= {ring[RING_BITS-2:0], !ring[RING_BITS-1]};
     end
 
-    // Request a sense at a MODE change, at each 3:2 step 1a and every 16th change in 2:1
+    // Request a sense at a MODE change, at each 3:2 step 1a and 1b and every 16th change in 2:1
+    // In 3:2 sense again at the entry into CHARGED, so that the sense that allows the next phase 2
+    // is at most one idle step old
     assign into_charge1 = phase_change && (ph ? sel_high[CHARGE1] : sel_low[CHARGE1]);
-    assign request = !only21 && (mode_change || into_charge1 || (falling_change && last_pair && !ratio));
+    assign into_charged32 = phase_change && ratio && (ph ? sel_high[CHARGED] : sel_low[CHARGED]);
+    assign request = !only21 && (mode_change || into_charge1 || into_charged32
+        || (falling_change && last_pair && !ratio));
 
     // Register PH, MODE, the wanted ratio and the request
     always_ff @(posedge clock or negedge ready) begin

@@ -172,6 +172,7 @@ module ratio_select_tb;
         if (change)
             model_changes++;
         request = !only21 && (mode_change || (change && current == CHARGE1)
+            || (change && model_ratio && current == CHARGED)
             || (change && !model_ratio && model_changes % CHANGES_PER_SENSE == 0));
 
         if (current == CHARGED)

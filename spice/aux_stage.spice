@@ -22,6 +22,12 @@ XP7B AB GND M7 M7 sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=3.63 pd=23.
 XN8A M8 G8 GND GND sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.2 ps=21.2
 XN8B AB VOUT M8 M8 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.2 ps=21.2 $ deep n-well, p-well at M8, gate static at VOUT
 
+* clamp the S6 AT-side gate to a threshold above AT
+* Early in start-up Caux can enter phase 2 short of its charge, and S8 then drops AT faster than the
+* gate latch pulls G6C down, which put 2.16 V from gate to drain on XP6C (stress, slow_cold, preset
+* start). The clamp conducts only while G6C stands more than a threshold above AT.
+XNCL6 G6C G6C AT AT sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2.04 ps=2.04 $ deep n-well, p-well at AT
+
 * auxiliary capacitor, bottom plate on AB
 XCA AT AB sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 m=8 $ 8 units of 1.25 pF
 * metal3 bottom plate over field oxide, about 9 aF/um2 on 4940 um2 with the fringe

@@ -81,7 +81,62 @@ The comparator decides within 7.5 ns at the slow crossings, so the strobe still 
 
 The largest terminal voltage of the core, 1.930 V at slow_cold_high, appears on the S1 rail device at the end of the VIN ramp, before READY, while S1 is open and its mid node lags the ramp.
 The core testbench at slow_cold with VIN at 3.6 V gives 1.861 V on the same device (one run on the same netlists), so the typical resistors and capacitors of the crossing add about 70 mV.
-The stress row is simulated at slow_cold and fast_hot only, so the whole-circuit stress bench has not been run at this crossing.
+The stress row is simulated at slow_cold and fast_hot only. The whole-circuit stress bench was later run once at this crossing, as described in the next section.
+
+## S1 mid node at slow_cold_high
+
+Before READY both devices of S1 are off.
+The thick-oxide holds keep G1 at VIN, and the cascode gate G1C follows B1 (0.57 VIN) through its divider capacitor.
+XP1B holds the mid node M1 down to about G1C plus 0.2 V, where it starts to conduct into CT, but nothing pulls M1 up except the drain junction and overlap of XP1A, because at ss and 0 C XP1A leaks too little to move M1 within the ramp.
+M1 is therefore set by capacitive division between VIN, G1C, CT and ground.
+Without capacitance to ground M1 rides at G1C plus 0.19 V (2.28 V at the end of the ramp), and XP1A sees 1.32 V.
+With 15 fF to ground M1 falls below G1C, XP1B turns off, and XP1A sees 1.930 V.
+B1 and the CT park play no direct part, because G1C follows B1 within 14 mV and CT stays below M1, where XP1B's drain junction is reverse biased.
+Leakage moves M1 by only 43 mV in the 20 us between the end of the ramp and READY.
+
+The core testbench figure of 1.930 V came from the schematic that still carried the core's estimated wire loads, which were removed when the core was drawn.
+Of these, the 15 fF from M1 to ground decides the result.
+The table gives the S1 nodes in that run (core_tb, slow_cold_high, schematic with the former wire loads).
+
+| Time (us) | VIN (V) | M1 (V) | CT (V) | G1 (V) | G1C (V) | B1 (V) | XP1A drain to source (V) |
+|---|---|---|---|---|---|---|---|
+| 20 | 1.440 | 0.834 | 0.502 | 1.433 | 0.852 | 0.866 | 0.606 |
+| 30 | 2.160 | 1.114 | 0.780 | 2.157 | 1.263 | 1.277 | 1.046 |
+| 40 | 2.880 | 1.391 | 1.080 | 2.878 | 1.674 | 1.688 | 1.489 |
+| 50, end of the ramp | 3.600 | 1.670 | 1.413 | 3.598 | 2.085 | 2.098 | 1.930 |
+| 59.9, before READY | 3.600 | 1.711 | 1.638 | 3.600 | 2.096 | 2.096 | 1.889 |
+| 69.9, before the first phase A | 3.600 | 1.713 | 1.631 | 3.601 | 2.094 | 2.094 | 1.887 |
+
+The first phase A at 70 us pulls M1 to VIN and ends this state.
+In the drawn core M1 also couples to NRDYH (4.1 fF), so the falling edge of NRDYH at READY pulls M1 down by 0.27 V, which sets that run's largest XP1A figure just before the first phase A.
+
+| Run at slow_cold_high | Largest terminal voltage of a 1.8 V device | Largest XP1A drain to source |
+|---|---|---|
+| core_tb, signed-off schematic (no core wire loads) | 1.775 V, XP1B gate to source, 70.11 us, first phase A | 1.362 V |
+| core_tb, schematic with the former wire loads | 1.930 V, XP1A drain to source, 50.0 us | 1.930 V |
+| core_tb, former wire loads with M1 to ground at 0 fF | 1.775 V, XP1B gate to source, first phase A | 1.349 V |
+| core_tb, former wire loads with M1 to ground at 30 fF | 2.339 V, XP1A drain to source, 50.0 us | 2.339 V |
+| core_tb, drawn core (extracted) | 1.780 V, S1 cascode gate to source, 70.13 us | 1.743 V, 70.01 us |
+| stress, signed-off schematic | 1.837 V, XN3B gate to source, 52.64 us, full-load start-up | 1.405 V |
+| stress, schematic with the former wire loads | 1.837 V, XN3B gate to source, 52.63 us, full-load start-up | 1.798 V, 50.0 us, full-load start-up |
+| stress, drawn core (extracted) | 1.817 V, S3 cascode gate to source, 52.69 us, full-load start-up | 1.622 V, 52.33 us, full-load start-up |
+
+The stress runs use `benches/stress.sp` with its three records (light load from rest, light load with the toggle preset to phase B, full load), posted by `python3 -m halver.post stress`.
+The schematic runs use `reltol=1e-4 chgtol=1e-15` as in `benches/blocks/blocks.toml`, and the drawn-core runs use the sign-off options `reltol=2e-4 chgtol=1e-15 klu noopiter` on the core drawn by `layout/core.py` and extracted by `signoff extract`.
+The three stress runs took 359, 369 and 339 CPU seconds.
+Every run in the table used the 2:1 converter as signed off, before the 3:2 blocks were wired into the top level.
+The stress entry of `benches/blocks/blocks.toml` runs whatever top level `benches/stress.sp` instantiates, so `signoff sim benches/blocks/blocks.toml stress --corner slow_cold_high -j 1` now covers the 3:2 blocks as well, which these figures do not.
+
+The whole converter reaches the core testbench's state only in the full-load record, where READY comes at 52.3 us, after the ramp has ended.
+The light-load records reach READY during the ramp (45.5 and 35.2 us), and the first phase A resets M1 to VIN.
+Even in the full-load record M1 ends the ramp 130 mV higher than in the core testbench (1.798 V against 1.930 V across XP1A with the same wire loads).
+Under uic the step of VOUT at t = 0 in the core testbench leaves CT at 0.44 V before the ramp, whereas in the converter CT starts at 0 V and then rises faster on its park, and M1 follows CT through XP1B's drain junction.
+
+Every run of the whole converter stays below 1.88 V, so the margin to the 1.98 V rule is at least 100 mV and no change is made.
+The worst device there is the S3 cascode at the first phase after READY in the full-load start-up, not S1.
+Note that the S1 mid node is sensitive to its capacitance to ground before READY, about 27 mV per fF above 15 fF in the core testbench.
+The drawn core places 6.1 fF from M1 to ground (well included) against 13.0 fF to VIN and NRDYH, so M1 follows VIN more closely than the schematic estimate assumed.
+A change to the S1 layout that adds capacitance from M1 to ground must be checked with the core testbench at this crossing.
 
 ## Start-up with mismatch
 

@@ -205,3 +205,15 @@ In the ratio-change testbench (typical, extracted core) the sense that decided t
 In 2:1 the logic senses only at every 16th phase change, so that the sense costs little energy (the plan's rule of at most once every 8 CLK periods). At full load near 2.9 V a change comes at about every strobe, so 16 changes take about 8 us, in which the 14 mV/us ramp moves VIN by up to 112 mV.
 A shorter count would break the plan's rule on the sense rate. The row stays in `signoff/pending` with this first attempt recorded.
 The change back to 2:1 is decided at 3.048 V, inside its window, because 3:2 senses once in every cycle.
+
+## S6 AT-side gate above AT at phase-2 entry in start-up
+
+The stress testbench with the toggle preset to phase B (slow_cold, 3.6 V, extracted core) gave 2.16 V from gate to drain on S6's AT-side device at 40.53 us, during the VIN ramp.
+Caux had entered phase 2 short of its charge (AT at 2.45 V with VIN at 2.92 V), and S8 then dropped AT to 0.77 V within about 0.5 ns, while the gate latch took about 4 ns to pull G6C down from VIN.
+A g5v0d10v5 diode from G6C to AT, in a deep n-well with its p-well at AT, now holds G6C within a threshold above AT. It conducts only in such a transient.
+
+## 3:2 at VIN 3.6 V after a stale sense
+
+In the light-load start-up record of the stress testbench (fast_hot, 3.6 V, extracted core) READY came while VIN was below V_dn, so the converter started in 3:2. Its sense, taken at the strobe after the entry into step 1a, still found VIN below V_up, and the converter then idled in step 1a for about 25 us while the 72 mV/us ramp carried VIN to 3.6 V.
+At the next low decision, the entry into step 1b connected G6C to the rail-side gate, still at VIN for the 15 ns of the delayed closing edge, while AT stood at J + VOUT = 1.57 V, so S6's AT-side device saw 2.04 V from drain to gate.
+The clamp of the entry above limits that voltage. The logic still enters phase 2 on the old sense there, because the sense is taken once per 3:2 cycle and not again before the phase-2 entry itself. This is listed in `signoff/pending`.
