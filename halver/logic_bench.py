@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -16,6 +17,7 @@ CELL_FOLDER = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 LAST_LINE = re.compile(r"^(\d+) failures$")
 SECONDS = 300
 SHOWN = 20
+SIMULATION_SECONDS = []
 
 
 class BenchError(RuntimeError):
@@ -67,7 +69,10 @@ def simulate(name, design, folder, models):
          "-o", str(image), TESTBENCH, *design, *models], folder / f"{name}_compile.log",
         f"iverilog on the {name}")
     print(f"logic_bench: running the testbench on the {name}", flush=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     output = run(["vvp", "-n", str(image)], folder / f"{name}.log", f"the {name} testbench")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    SIMULATION_SECONDS.append(after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime)
     count = failures_of(output, f"the {name} testbench")
     failed = [line for line in output.splitlines() if line.startswith("FAIL")]
     for line in failed[:SHOWN]:
@@ -119,6 +124,8 @@ def main():
         print(f"logic_bench: {error}", file=sys.stderr)
         return 1
 
+    # Report the testbench runs' CPU time, as ngspice does for a transient
+    print(f"logic_bench: simulation CPU time = {sum(SIMULATION_SECONDS):.2f} s")
     print(f"rtl_failures = {rtl}")
     print(f"netlist_failures = {netlist}")
     print(f"failures = {rtl + netlist}")

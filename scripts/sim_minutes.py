@@ -5,8 +5,10 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-# ngspice prints this line for "rusage time", once for each transient
-CPU_LINE = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$", re.M)
+# ngspice prints this line for "rusage time", once for each transient, and the logic bench the
+# second one for its Icarus runs
+CPU_LINE = re.compile(r"^(?:Total analysis time \(seconds\) = (\S+)|logic_bench: simulation CPU time = (\S+) s)\s*$",
+                      re.M)
 
 
 def run_seconds(folder):
@@ -14,7 +16,7 @@ def run_seconds(folder):
     log = folder / "run.log" if (folder / "run.sp").is_file() else folder / "command.log"
     if not log.is_file():
         raise SystemExit(f"sim_minutes: {folder} has no {log.name}")
-    found = CPU_LINE.findall(log.read_text(errors="replace"))
+    found = [spice or logic for spice, logic in CPU_LINE.findall(log.read_text(errors="replace"))]
     if not found:
         raise SystemExit(f"sim_minutes: {log} holds no 'Total analysis time' line")
     try:

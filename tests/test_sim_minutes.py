@@ -78,6 +78,16 @@ def test_command_bench(tmp_path):
     assert rows["all"] == (2, 2.0)
 
 
+def test_logic_bench_line(tmp_path):
+    spec = tmp_path / "halver" / "spec"
+    make_run(spec, "logic", "typical", "logic_bench: simulation CPU time = 30.00 s\nfailures = 0\n", command=True)
+    make_run(spec, "regulation", "typical", "Total analysis time (seconds) = 90\n")
+    code, rows, _ = table(spec)
+    assert code == 0
+    assert rows["halver/logic"] == (1, 0.5)
+    assert rows["all"] == (2, 2.0)
+
+
 def test_command_bench_without_cpu_line_fails(tmp_path):
     spec = tmp_path / "halver" / "spec"
     make_run(spec, "model", "typical", "model: efficiency = 69.1\n", command=True)
