@@ -43,54 +43,53 @@ The Python model and its parameters are described in `doc/model.md`.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a fresh clone of commit 0634a8e (24.1 minutes on 8 cores). Both configurations ended with SIGNOFF PASS.
-In every row the core (power stage and gate drive) is simulated from its extracted layout and the other blocks from their schematics, with their estimated wire loads. signoff labels such a mixed netlist "schematic".
-Row 2 is also judged in `signoff/core.toml`, whose only row it is. Mismatch rows use six fixed-seed samples at each corner.
+The last whole run of `.ci/run` that finished is that of commit 0634a8e, before the 3:2 ratio. Its figures no longer describe the present design, so they are not repeated here.
+For the present design (commit 7ad1288), `.ci/run` was started in a fresh clone, and its core configuration ended with SIGNOFF PASS. Its halver configuration had not finished when this was written, because every run now costs about 2.3 times as much as before (see CI time), so the rows below come from the runs named in each row.
+In every halver run the core (power stage and gate drive) is simulated from its extracted layout and the other blocks from their schematics, with their estimated wire loads, unless the row says "schematic core". signoff labels such a mixed netlist "schematic".
 
-| Row | Limit | Figure | Margin | Bench, corner, netlist | Status |
-|---|---|---|---|---|---|
-| function_typical, VOUT mean at 3.3 V, 5 uA | 1.24 to 1.36 V | 1.3031 V | 57 mV | regulation, typical, extracted core | met |
-| function, VOUT mean at 3.3 V, 5 uA | 1.24 to 1.36 V | 1.3017 to 1.3042 V | 56 mV | regulation, three corners, extracted core | met |
-| vout_mean (row 1), 0.5 and 10 uA, 3.0 and 3.6 V, mismatch | 1.24 to 1.36 V | 1.2972 to 1.3168 V | 43 mV | regulation, three corners, 72 runs, extracted core | met |
-| efficiency (row 2), 5 uA, 3.3 V | at least 55 % | 66.3 % (fast_hot), 69.4 % (typical), 69.9 % (slow_cold) | 11.3 points | regulation, three corners, extracted core | met |
-| efficiency (row 2), core configuration | at least 55 % | 66.3 % (fast_hot), 69.4 % (typical), 69.9 % (slow_cold) | 11.3 points | regulation in `signoff/core.toml`, extracted core | met, SIGNOFF PASS |
-| iq (row 3), no load, 3.3 V | at most 400 nA | 110.2 nA | 290 nA | quiescent, typical, extracted core | met |
-| stress (row 4), 3.6 V, start-up and load step | at most 1.98 V | 1.823 V (S3 cascode, gate to source, slow_cold, full-load start-up); 1.769 V (S1 cascode, gate to source, fast_hot, 28 us after the step back to 0.5 uA) | 157 mV | stress, slow_cold and fast_hot, extracted core | met |
-| startup (row 5), 50 us ramp to 3.6 V, 10 uA | at most 200 us | 61.7 us (slow_cold), 49.1 us (typical), 46.0 us (fast_hot) | 138 us | startup, three corners, extracted core | met |
-| ripple (row 6), 10 uA, 3.6 V | at most 40 mV | 23.9 mV (slow_cold) | 16 mV | regulation, three corners, extracted core | met |
-| one phase change per low decision | exactly 1 | 1 in all 72 runs | | regulation, three corners, mismatch, extracted core | met |
-| low decisions more than 25 mV above VREF | none | 0 in all 72 runs | | regulation, three corners, mismatch, extracted core | met |
-| stack_ron (stretch) | at least 15 % | 1.9 % (18.2 % during the packet, 1.9 % after a 20 us hold) | | stack_ron, typical, schematic | missed (stretch) |
-| iq_stretch (stretch) | at most 200 nA | 110.2 nA | 90 nA | quiescent, typical, extracted core | met |
-| model_efficiency | at most 3 points | 0.13 points (model 69.31 %, transistors 69.43 %) | 2.87 points | model bench, typical, extracted core | met |
+| Row | Limit | Figure | Bench, corner, netlist | Status |
+|---|---|---|---|---|
+| efficiency (row 2), core configuration | at least 55 % | 63.1 % (fast_hot) to 68.0 % | regulation in `signoff/core.toml`, three corners, extracted core, `.ci/run` of 7ad1288 | met, SIGNOFF PASS |
+| vout_mean (row 1) at 3.0 V, 10 uA | 1.24 to 1.36 V | 1.2977 V | regulation, slow_cold, no mismatch, extracted core, tree of commit d31d761 | met |
+| iq (row 3) and iq_stretch | at most 400 nA, stretch 200 nA | 144.5 nA | quiescent, typical, extracted core, tree of commit 15d5fcb | met |
+| stress (row 4), light-load start-up | at most 1.98 V | 1.812 V (slow_cold); 2.039 V (fast_hot, S6 AT-side device at the entry into step 1b at VIN 3.6 V) | stress, extracted core, tree of commit 0f0e41b | fast_hot missed before the clamp of G6C; not yet run with it |
+| stress_preset | at most 1.98 V | 2.159 V (slow_cold, S6 AT-side device at a phase-2 entry in start-up); 1.803 V (fast_hot) | stress, extracted core, tree of commit 0f0e41b | slow_cold missed before the clamp of G6C; not yet run with it |
+| stress_full | at most 1.98 V | 1.817 V (slow_cold); 1.803 V (fast_hot) | stress, extracted core, tree of commit 0f0e41b | met |
+| model_efficiency | at most 3 points | 0.63 points | model bench, typical, extracted core, tree of commit d31d761 | met |
+| function_32, 2.9 V, 10 uA | 1.24 to 1.36 V | 1.3007 V | regulation with MODE = 10, typical, schematic core, tree of commit d31d761 | met |
+| efficiency_32 (at 2.9 V, 10 uA in this run) | at least 55 % | 61.7 % | the same run | met there; 2.7 V and 5 uA not run yet |
+| ripple_32 (at 2.9 V, 10 uA in this run) | at most 40 mV | 15.9 mV | the same run | met there; 3.10 V not run yet |
+| ratio_change_vout_min, _max | 1.24 to 1.36 V | 1.286 to 1.309 V | ratio_change, typical, extracted core, tree of commit 15d5fcb | met |
+| ratio_change_down, _up | exactly 1 each | 1 and 1 | the same run | met |
+| ratio_change_vin_down | 2.85 to 2.95 V | 2.816 V | the same run | missed, in `signoff/pending` |
+| ratio_change_vin_up | 3.00 to 3.10 V | 3.048 V | the same run | met |
+| ratio_change_stress | at most 1.98 V | 1.951 V (core device within the first 4 ns, from the starting state) | the same run | met |
+| ratio_startup, ratio_startup_32 | at most 200 us; first discharge a phase 2 | 61.1 us; phase 2 | startup at 2.8 V, typical, schematic core, tree of commit 0f0e41b | met |
+| logic | no failure | 0 (RTL and netlist) | logic bench, no corner | met |
+| logic_cells (stretch) | at most 40 | 61 | logic bench | missed (stretch) |
 
-The core passes DRC with no error in the kit's KLayout deck and in Magic, and netgen matches it to its schematic (50 devices, 18 ports).
-The layout fault is caught by LVS. Of the two planted circuit faults, the comparator's reference input device with its body on its tail node moves VOUT to 1.428 V and fails function_typical, and 1 pF in place of 1 fF on the S1 driver inputs costs energy that the model does not see and fails model_efficiency at 8.62 points.
+Of the planted faults, the comparator's reference input device with its body on its tail node moves VOUT to 1.428 V and fails function_typical (regulation, typical), 1 pF in place of 1 fF on the S1 driver inputs fails model_efficiency at 17.9 points (model bench, typical), and RATIO decoded from phase 2 alone gives 15,556 failures in the logic bench. The layout fault is caught by LVS in the core configuration of the `.ci/run` above.
 The open items, with their reasons, are listed in `signoff/pending`.
 
-The block testbenches were also run once at the crossings of the supply, temperature and passive ranges, and the startup testbench with six mismatch samples at each corner, outside CI. Every block met every budget there, and the worst start-up took 68.6 us (slow_cold, sample 2, schematic). `doc/crossings.md` has both tables.
+The block testbenches of the auxiliary stage (`benches/blocks/aux_tb.sp` and `aux_32_tb.sp`, through `benches/blocks/blocks.toml`) met their rows at typical, slow_cold and fast_hot on the schematic: at most 1.80 V on any device of the stage in 2:1 at 3.6 V and in 3:2 at 3.1 and 2.6 V, AB within -0.16 to 1.38 V, and at most 0.31 pJ of drive energy per 3:2 step. These runs predate the clamp of G6C.
 
 ## CI time
 
-`.ci/run` took 24.1 minutes on 8 cores (1447 s, commit 0634a8e), and its simulations took 149.4 CPU minutes, the planted faults' runs included.
-The table adds up the CPU time that ngspice reports for each transient (`rusage time` in every testbench and in the model bench, read by `scripts/sim_minutes.py`). On a 2-core machine the same work takes about 75 minutes of simulation.
+The 3:2 ratio puts CI far over its aim of 30 minutes on 8 cores and 200 CPU-minutes of simulation, and this is listed in `signoff/pending`.
+The last finished run, of commit 0634a8e before the 3:2 ratio, took 24.1 minutes and 149.4 CPU minutes. The table adds up the CPU time that ngspice reports for each transient (`rusage time`, read by `scripts/sim_minutes.py`), and the logic bench reports its Icarus runs in the same way.
+Every locked run now carries the auxiliary stage, the VIN sense, the selection gates of the non-overlap block and the logic with its bridges, and each of these is evaluated at every time step. One 8.2 us regulation record (typical, 3.3 V, 5 uA, schematic core, four runs side by side) took:
 
-| Configuration and bench | Runs | Simulation CPU minutes |
+| Netlist | CPU seconds | with `bypass=1` |
 |---|---|---|
-| core/regulation | 3 | 1.5 |
-| halver/faults/fault-circuit-1/regulation | 1 | 1.0 |
-| halver/faults/fault-circuit-2/model | 1 | 0.7 |
-| halver/model | 1 | 0.6 |
-| halver/quiescent | 1 | 10.2 |
-| halver/regulation | 78 | 100.5 |
-| halver/stack_ron | 1 | 0.5 |
-| halver/startup | 3 | 16.8 |
-| halver/stress | 2 | 17.6 |
-| all | 91 | 149.4 |
+| 2:1 design of commit 0634a8e | 17.8 | 16.6 |
+| with the selection gates of the non-overlap block (74 devices) | 28.6 | 22.9 |
+| and the logic through d_cosim, with `xtrtol=7` | 40.2 | 31.1 |
 
-signoff starts the runs in the order of the locked rows, so the quiescent, stress and startup runs begin after the 75 regulation runs of rows 1 and 2 (12.7 minutes into that run). The two planted circuit faults run after the specification and took 66 s. The quiescent run (one no-load cycle of 245 us) then sets the end.
-The CPU time of a run depends on how many runs share the machine. The same light-load regulation run took 200 s of CPU alone and 315 s beside seven others.
-Each lever below was measured alone on one testbench at one corner. The first group was measured on the schematic core, the second on the extracted core.
+`bypass=1` skips the devices whose terminals have not moved, which the selection gates and the logic's inverters do most of the time. Without `xtrtol=7` the same run with the logic took 86 to 91 s.
+
+With the auxiliary stage and the sense added, a regulation run of the CI at 3.3 V and 5 uA took 156 to 177 s (extracted core), against about 77 s on average before, and a light-load run at 3.0 V took 400 to 550 s.
+signoff starts the runs in the order of the locked rows, so the quiescent, stress, startup and 3:2 runs begin after the regulation runs of rows 1 and 2.
+The levers that cut CI time before the 3:2 ratio are listed below. Each was measured alone on one testbench at one corner, the first group on the schematic core and the second on the extracted core.
 
 | Lever | Testbench, corner, netlist | Before | After |
 |---|---|---|---|

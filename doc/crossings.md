@@ -133,6 +133,7 @@ Even in the full-load record M1 ends the ramp 130 mV higher than in the core tes
 Under uic the step of VOUT at t = 0 in the core testbench leaves CT at 0.44 V before the ramp, whereas in the converter CT starts at 0 V and then rises faster on its park, and M1 follows CT through XP1B's drain junction.
 
 Every run of the whole converter stays below 1.88 V, so the margin to the 1.98 V rule is at least 100 mV and no change is made.
+These runs were made on the 2:1 design before the auxiliary stage, the VIN sense and the logic were added, with the three records in one ngspice run. The stress testbench now runs each record on its own (rows stress, stress_preset and stress_full of the sign-off configuration), and its entry in `benches/blocks/blocks.toml` runs the light-load record.
 The worst device there is the S3 cascode at the first phase after READY in the full-load start-up, not S1.
 Note that the S1 mid node is sensitive to its capacitance to ground before READY, about 27 mV per fF above 15 fF in the core testbench.
 The drawn core places 6.1 fF from M1 to ground (well included) against 13.0 fF to VIN and NRDYH, so M1 follows VIN more closely than the schematic estimate assumed.

@@ -217,3 +217,9 @@ A g5v0d10v5 diode from G6C to AT, in a deep n-well with its p-well at AT, now ho
 In the light-load start-up record of the stress testbench (fast_hot, 3.6 V, extracted core) READY came while VIN was below V_dn, so the converter started in 3:2. Its sense, taken at the strobe after the entry into step 1a, still found VIN below V_up, and the converter then idled in step 1a for about 25 us while the 72 mV/us ramp carried VIN to 3.6 V.
 At the next low decision, the entry into step 1b connected G6C to the rail-side gate, still at VIN for the 15 ns of the delayed closing edge, while AT stood at J + VOUT = 1.57 V, so S6's AT-side device saw 2.04 V from drain to gate.
 The clamp of the entry above limits that voltage. The logic still enters phase 2 on the old sense there, because the sense is taken once per 3:2 cycle and not again before the phase-2 entry itself. This is listed in `signoff/pending`.
+
+## First sense after READY read before it had decided
+
+The startup testbench ramped VIN to 2.8 V at 10 uA (typical, schematic core) and met its settling time, but the converter started in 2:1 and only changed to 3:2 at the next sense, 16 phase changes later.
+At READY VOUT is only 1.12 V, where the strobe is 22 ns wide and the sense, strobed 12 ns late so that the regulation comparator decides first, decided 27 ns after the strobe began. The logic sampled SENSE at the end of the strobe, 5 ns before the decision.
+The sense now holds each decision in a latch until its next strobe, and the logic is clocked by the sense block's delayed copy of every strobe, so it samples the decision after the sense strobe has ended. The same run then started in 3:2 and settled in 61.1 us.
