@@ -214,6 +214,8 @@ These targets run outside CI:
 
 | Command | Does |
 |---|---|
+| `make logic` | synthesises ratio_select and compiles its netlist for d_cosim under `build/logic/` (also part of `make signoff`) |
+| `make logic-test` | the logic's testbench on the RTL and on the netlist, as the logic bench runs it |
 | `make blocks` | each block testbench at its usual corner, through `benches/blocks/blocks.toml` |
 | `make crossings` | the shortest testbench of each block at the four crossings of the ranges |
 | `make startup-mismatch` | the startup testbench at 10 uA with six mismatch samples at each corner (about 5 CPU hours) |
