@@ -77,6 +77,7 @@ halver is specified for the conditions below, and its testbenches apply them. Th
 ## Electrical characteristics
 
 Every figure below comes from one sign-off run, `.ci/run` in a fresh clone of commit 0634a8e, which took 24.1 minutes on 8 cores and is recorded under Results in the aboard-halver overview.
+That commit is the 2:1 design before the auxiliary stage, the VIN sense and the logic were added. With them the same rows move by up to a few points of efficiency (63.1 % to 68.0 % in the core configuration of commit 7ad1288) and the quiescent current rises to about 145 nA. The README's results table gives the runs of the present design, whose whole sign-off run had not finished when this was written.
 In every run the core (power stage and gate drive) was simulated from its extracted layout and every other block from its schematic with estimated wire loads. The table calls this netlist "extracted core".
 The mismatch points ran six fixed-seed samples at each of the three corners. Min and max are taken over every corner and sample at the stated point. Typical is the typical corner without mismatch where that run exists, and otherwise the mean of its six samples (marked "mean").
 
