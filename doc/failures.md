@@ -223,3 +223,13 @@ The clamp of the entry above limits that voltage. The logic still enters phase 2
 The startup testbench ramped VIN to 2.8 V at 10 uA (typical, schematic core) and met its settling time, but the converter started in 2:1 and only changed to 3:2 at the next sense, 16 phase changes later.
 At READY VOUT is only 1.12 V, where the strobe is 22 ns wide and the sense, strobed 12 ns late so that the regulation comparator decides first, decided 27 ns after the strobe began. The logic sampled SENSE at the end of the strobe, 5 ns before the decision.
 The sense now holds each decision in a latch until its next strobe, and the logic is clocked by the sense block's delayed copy of every strobe, so it samples the decision after the sense strobe has ended. The same run then started in 3:2 and settled in 61.1 us.
+
+## Sense comparator, unequal drain loads
+
+With two select devices on the tap side of the input pair and none on the VREF side, every decision came out "tap below", even with 33 mV of overdrive (sense block testbench, typical).
+A dummy device that is always off now loads the reference side equally.
+
+## Sense comparator, offset from its cascodes and latch
+
+Drain-select cascodes left the input pair in triode at the start of each decision, so the cascodes' mismatch reached the input one to one (about 15 mV sigma). The tap is now chosen by pfet passes at the gates, and larger latch devices brought the offset at the tap from 8.6 to 6.3 mV sigma (8 samples, typical).
+That is still 19 mV at 3 sigma against the plan's 8.5 mV. Every sample lands V_dn and V_up inside their windows, and the miss is listed in `signoff/pending`.
