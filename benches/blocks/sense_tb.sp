@@ -8,7 +8,7 @@
 Vsup vsup 0 {supply}
 Vctl vctl 0 {supply}
 
-* regulation comparator 5 mV below VREF, so it decides low at every strobe
+* regulation comparator 5 mV below VREF, so it decides within a few ns at every strobe
 * It also carries the 2 pF VREF filter, and READY low holds the phase toggle.
 Vreg vreg 0 {supply-0.005}
 Vready ready 0 0
@@ -45,6 +45,7 @@ Csense sense 0 2f
 set num_threads=1
 option method=gear
 save v(vin) v(vsup) v(vref) v(strobe) v(sense) v(low) v(sreq) v(sup) v(xs.tapdn) v(xs.tapup) v(xs.sclk)
++ v(xreg.outv) v(xreg.outr)
 + i(Vsup) i(Vvin) i(Vprobe)
 tran 0.5n 210u 0 5n
 write sense_tb.raw
@@ -74,29 +75,33 @@ meas tran qstrobe integ i(Vprobe) from=5.999u to=6.02u
 let strobe_idle_fc = 1e15 * qstrobe_idle
 let strobe_charge_fc = 1e15 * qstrobe
 
-* decisions at 2.975 V on each tap, low on V_dn, high on V_up
-meas tran high_on_dn max v(sense) from=4.2u to=8.2u
-meas tran high_on_dn_back max v(sense) from=12.3u to=14.2u
+* decisions at 2.975 V on each tap, low on V_dn, high on V_up, read as the logic does
+* The eight strobes from 4.5 us read V_dn, the eight from 8.5 us V_up.
 let select_errors = 0
-if high_on_dn > half
-  let select_errors = select_errors + 1
-end
-if high_on_dn_back > half
-  let select_errors = select_errors + 1
-end
-let pulses_up = 0
-meas tran pulses_up when v(sense)=$&half rise=8 td=8.2u
-meas tran pulse_ninth when v(sense)=$&half rise=9 td=8.2u
-if pulses_up = 0 | pulses_up > 12.2u
-  let select_errors = select_errors + 1
-end
-if pulse_ninth < 12.2u
-  let select_errors = select_errors + 1
+let k = 0
+while k < 16
+  let t_edge = 4.45u + k * 0.5u
+  meas tran t_fall when v(strobe)=$&half fall=1 td=$&t_edge
+  let t_read = t_fall + 1n
+  meas tran level find v(sense) at=$&t_read
+  if k < 8
+    if level > half
+      let select_errors = select_errors + 1
+    end
+  else
+    if level < half
+      let select_errors = select_errors + 1
+    end
+  end
+  let k = k + 1
 end
 
 * timing at the narrow strobe of 8.5 us and the wide one of 9.0 us
 meas tran strobe_rise trig v(strobe) val=$&half td=8.45u rise=1 targ v(xs.sclk) val=$&half td=8.45u rise=1
-meas tran reg_decides trig v(strobe) val=$&half td=8.45u rise=1 targ v(low) val=$&half td=8.45u rise=1
+* The regulation comparator has decided once its outputs lie half a supply apart, either way,
+* because with mismatch it can decide high at 5 mV.
+let reg_split = abs(v(xreg.outv) - v(xreg.outr))
+meas tran reg_decides trig v(strobe) val=$&half td=8.45u rise=1 targ reg_split val=$&half td=8.45u rise=1
 let sense_clock_ns = 1e9 * strobe_rise
 let after_regulation_ns = 1e9 * (strobe_rise - reg_decides)
 meas tran narrow_fall when v(strobe)=$&half fall=1 td=8.45u
