@@ -155,7 +155,7 @@ A review of the landed 2:1 design gave two more (25 and 26).
    * - 21
      - S5 and S6 with all their gates on ratiometric taps and a small coupled swing cannot serve both ratios, and R7 = R6/2 lifts AB to 1.81 V when Caux recharges from J.
      - blocking
-     - S5's CB-side gate swings 0 to VOUT, its middle gate sits at VOUT and its AT-side gate at B5 (0.62 VIN), which works because phase 2 never runs above about 3.15 V. S6's AT-side gate has a level for each state from a g5v0d10v5 latch (the rail-side gate while closed, GND while open), its middle gate sits at B6 (0.50 VIN), and its rail-side on level has a static hold for the long 2:1 hold. R7 is about 0.03 of R6 + R7.
+     - S5's CB-side gate swings 0 to VOUT, its middle gate sits at VOUT and its AT-side gate at B1 (0.57 VIN), which works because phase 2 never runs above about 3.15 V. S6's AT-side gate has a level for each state from a g5v0d10v5 latch (the rail-side gate while closed, GND while open), its middle gate sits at B6 (0.50 VIN), and its rail-side on level has a static hold for the long 2:1 hold. R7 is about 0.03 of R6 + R7.
      - stress row at slow_cold and fast_hot, whose start-up records now pass through 3:2; ratio_change_stress at typical; auxiliary block testbenches (``benches/blocks/aux_tb.sp`` and ``aux_32_tb.sp``) at the three corners
    * - 22
      - S5's rail-side gate, coupled from a driver referenced to GND, keeps its level while its source CB falls by about 1.1 V in the phase-2 packet, so its gate-source voltage reaches 2.05 to 2.15 V.

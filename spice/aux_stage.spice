@@ -7,7 +7,7 @@
 * forward-bias a well tied to them. With its gate at VOUT it conducts only once S3 pulls CB down.
 XN5A M5A G5 CB GND sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.2 ps=21.2 $ deep n-well, p-well at GND, about 1 V of drive at J
 XN5B M5B VOUT M5A M5A sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.2 ps=21.2 $ deep n-well at VIN, p-well at M5A, gate static at VOUT
-XN5C AT G5C M5B M5B sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ deep n-well at VIN, p-well at M5B, gate static at 0.62 VIN
+XN5C AT G5C M5B M5B sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ deep n-well at VIN, p-well at M5B, gate static at 0.57 VIN (B1), within 1.98 V of AT at J or at GND up to VIN 3.2 V
 
 * S6 VIN to AT, pfet stack of three
 XP6A M6A G6 VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=2 ad=1.16 as=2.32 pd=9.2 ps=17.2 $ L=0.25 against leakage while S6 is open, R6 may be several kOhm

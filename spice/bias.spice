@@ -4,6 +4,8 @@
 
 * resistive string, 100 MOhm in all for 33 nA at 3.3 V
 * taps at 0.76, 0.62, 0.57, 0.50, 0.25 and 0.15 of VIN
+* B5 (0.62) is no longer loaded, since S5's AT-side gate moved to B1, and is to be merged back into
+* its section when the bias is next changed.
 XRS1 VIN B3 GND sky130_fd_pr__res_xhigh_po w=0.35 l=3528
 XRS2A B3 B5 GND sky130_fd_pr__res_xhigh_po w=0.35 l=2058
 XRS2B B5 B1 GND sky130_fd_pr__res_xhigh_po w=0.35 l=735

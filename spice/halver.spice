@@ -13,5 +13,7 @@ XNOV PH READY LT LTB LB LP LX HT HTB HB HP HX HOLD ON1 ON1B ON2 ON3 ON3B ON4 ON4
 + ON58 ON58B ON6 ON6B ON7 ON7B VOUT GND nonoverlap
 XCORE VIN VOUT GND CT CB ON1 ON2 ON3 ON4 ON1B ON3B ON4B B1 B2 B3 B4 RDYH NRDYH core
 XAXD ON58 ON58B ON6 ON6B ON7 ON7B VIN VOUT GND CB G5 G6 G6C G7 G8 RDYH NRDYH aux_drive
-XAUX VIN VOUT GND CB AT AB G5 B5 G6 B6 G6C G7 G8 RDYH NRDYH aux_stage
+* S5's AT-side gate sits on B1, because with Caux fully discharged early in start-up AT stands
+* near GND and B5 put 2.00 V from that gate to AT at VIN = 3.1 V (stress, slow_cold, preset start)
+XAUX VIN VOUT GND CB AT AB G5 B1 G6 B6 G6C G7 G8 RDYH NRDYH aux_stage
 .ends halver

@@ -173,7 +173,7 @@ The state after step 1b is the state of 2:1 phase A, so the ratio changes only t
 
 | Switch | Devices | Gates |
 |---|---|---|
-| S5 CB-AT | three nfet 10, 10 and 5/0.15 in deep n-wells | CB side driven 0 or VOUT, middle at VOUT, AT side at B5 (0.62 VIN) |
+| S5 CB-AT | three nfet 10, 10 and 5/0.15 in deep n-wells | CB side driven 0 or VOUT, middle at VOUT, AT side at B1 (0.57 VIN) |
 | S6 VIN-AT | three pfet 8/0.25, 8/0.25, 8/0.15 | VIN side coupled with a restore pair to VIN and a static hold of its on level, middle at B6 (0.50 VIN), AT side from a g5v0d10v5 latch (the VIN-side gate's level while closed, GND while open) |
 | S7 AB-VOUT | two pfet 20/0.15 | VOUT side driven directly, cascode at GND |
 | S8 AB-GND | two nfet 10/0.15 | GND side driven directly, cascode at VOUT |

@@ -233,3 +233,17 @@ A dummy device that is always off now loads the reference side equally.
 
 Drain-select cascodes left the input pair in triode at the start of each decision, so the cascodes' mismatch reached the input one to one (about 15 mV sigma). The tap is now chosen by pfet passes at the gates, and larger latch devices brought the offset at the tap from 8.6 to 6.3 mV sigma (8 samples, typical).
 That is still 19 mV at 3 sigma against the plan's 8.5 mV. Every sample lands V_dn and V_up inside their windows, and the miss is listed in `signoff/pending`.
+
+## S5 AT-side gate with Caux fully discharged
+
+With the G6C clamp in place, the stress testbench still gave 2.004 V from gate to drain on S5's AT-side device (preset start, slow_cold, 3.6 V) and 1.937 V (light-load start, fast_hot), both during the ramp near VIN = 3.1 V.
+Early in start-up Caux had delivered all of its charge, so AT stood near GND (-0.06 V) while the gate sat on B5 at 0.62 VIN.
+The gate now sits on B1 (0.57 VIN), and the preset start gave 1.855 V. The 2:1 open state at 3.6 V keeps the device's drain-to-source voltage near 1.55 V by the same estimate as before.
+
+## ripple_32 at a VIN that MODE = 10 serves in 2:1
+
+The row ripple_32 asks for 3:2 at 3.10 V, but MODE = 10 runs 3:2 only below V_up, which the sense puts at 3.04 V at typical, so the testbench found no phase 2 and the row has no figure. The row stays in `signoff/pending`.
+
+## 3:2 efficiency fell after the sense changes
+
+The first 3:2 run (2.9 V, 10 uA, typical, schematic core) gave 61.7 %. After the sense latch and delayed strobe, the second sense in each 3:2 cycle and the G6C clamp, the same point gave 52.1 % and efficiency_32 (2.7 V, 5 uA) 51.4 %. The cause is not found yet, and the row stays in `signoff/pending`.
