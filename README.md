@@ -43,35 +43,40 @@ The Python model and its parameters are described in `doc/model.md`.
 
 ## Results
 
-The last whole run of `.ci/run` that finished is that of commit 0634a8e, before the 3:2 ratio. Its figures no longer describe the present design, so they are not repeated here.
-For the present design (commit 7ad1288), `.ci/run` was started in a fresh clone, and its core configuration ended with SIGNOFF PASS. Its halver configuration had not finished when this was written, because every run now costs about 2.3 times as much as before (see CI time), so the rows below come from the runs named in each row.
+The last whole run of `.ci/run` that finished is that of commit 0634a8e, before the 3:2 ratio, and its figures no longer describe the present design.
+For the present design, `.ci/run` of commit 7ad1288 was started in a fresh clone. Its core configuration ended with SIGNOFF PASS, and its halver configuration finished the regulation runs of the typical and slow_cold corners before it was stopped to free the machine, because every run now costs about 2.3 times as much as before (see CI time). The other rows come from the single runs named in each row.
+After that run, S5's AT-side gate moved from B5 to B1 (commit 0b65684), which only the last stress run below contains.
 In every halver run the core (power stage and gate drive) is simulated from its extracted layout and the other blocks from their schematics, with their estimated wire loads, unless the row says "schematic core". signoff labels such a mixed netlist "schematic".
 
 | Row | Limit | Figure | Bench, corner, netlist | Status |
 |---|---|---|---|---|
-| efficiency (row 2), core configuration | at least 55 % | 63.1 % (fast_hot) to 68.0 % | regulation in `signoff/core.toml`, three corners, extracted core, `.ci/run` of 7ad1288 | met, SIGNOFF PASS |
-| vout_mean (row 1) at 3.0 V, 10 uA | 1.24 to 1.36 V | 1.2977 V | regulation, slow_cold, no mismatch, extracted core, tree of commit d31d761 | met |
-| iq (row 3) and iq_stretch | at most 400 nA, stretch 200 nA | 144.5 nA | quiescent, typical, extracted core, tree of commit 15d5fcb | met |
-| stress (row 4), light-load start-up | at most 1.98 V | 1.812 V (slow_cold); 2.039 V (fast_hot, S6 AT-side device at the entry into step 1b at VIN 3.6 V) | stress, extracted core, tree of commit 0f0e41b | fast_hot missed before the clamp of G6C; not yet run with it |
-| stress_preset | at most 1.98 V | 2.159 V (slow_cold, S6 AT-side device at a phase-2 entry in start-up); 1.803 V (fast_hot) | stress, extracted core, tree of commit 0f0e41b | slow_cold missed before the clamp of G6C; not yet run with it |
-| stress_full | at most 1.98 V | 1.817 V (slow_cold); 1.803 V (fast_hot) | stress, extracted core, tree of commit 0f0e41b | met |
-| model_efficiency | at most 3 points | 0.63 points | model bench, typical, extracted core, tree of commit d31d761 | met |
-| function_32, 2.9 V, 10 uA | 1.24 to 1.36 V | 1.3007 V | regulation with MODE = 10, typical, schematic core, tree of commit d31d761 | met |
-| efficiency_32 (at 2.9 V, 10 uA in this run) | at least 55 % | 61.7 % | the same run | met there; 2.7 V and 5 uA not run yet |
-| ripple_32 (at 2.9 V, 10 uA in this run) | at most 40 mV | 15.9 mV | the same run | met there; 3.10 V not run yet |
-| ratio_change_vout_min, _max | 1.24 to 1.36 V | 1.286 to 1.309 V | ratio_change, typical, extracted core, tree of commit 15d5fcb | met |
+| efficiency (row 2), core configuration | at least 55 % | 63.1 % (fast_hot) to 68.0 % | regulation in `signoff/core.toml`, three corners, `.ci/run` of 7ad1288 | met, SIGNOFF PASS |
+| vout_mean (row 1), 48 mismatch runs | 1.24 to 1.36 V | 1.2912 to 1.3143 V | regulation, typical and slow_cold, `.ci/run` of 7ad1288 | met; fast_hot not finished |
+| one_change_per_decision, suspect_decisions, ratio_hold | 1; none; none | 1, 0 and 0 in all 48 runs | the same runs | met; fast_hot not finished |
+| ripple (row 6), 10 uA, 3.6 V | at most 40 mV | 23.5 mV (slow_cold) | the same runs | met at typical and slow_cold |
+| efficiency (row 2) in the halver configuration | at least 55 % | 63.1 % (fast_hot), 66.5 % (typical), 68.0 % (slow_cold) | regulation, `.ci/run` of 7ad1288 | met |
+| iq (row 3) and iq_stretch | at most 400 nA, stretch 200 nA | 144.5 nA, before the sense's delayed strobe, which adds about 83 nA on VOUT | quiescent, typical, tree of commit 15d5fcb | met there; not run since |
+| stress (row 4), light-load start-up | at most 1.98 V | 1.937 V (fast_hot, S5 AT-side device, tree of 7ad1288); 1.812 V (slow_cold, tree of 0f0e41b) | stress, extracted core | met; not run with B1 |
+| stress_preset | at most 1.98 V | 1.855 V (slow_cold, tree of 0b65684); 1.803 V (fast_hot, tree of 0f0e41b) | stress, extracted core | met |
+| stress_full | at most 1.98 V | 1.817 V (slow_cold); 1.803 V (fast_hot) | stress, extracted core, tree of 0f0e41b | met; not run with the clamp |
+| model_efficiency | at most 3 points | 0.63 points (model 69.19 %, transistors 68.56 %) | model bench, typical, tree of d31d761 | met there; the transistors give 66.5 % at the same point in the run of 7ad1288, about 2.7 points from the model |
+| function_32 | 1.24 to 1.36 V | 1.2956 V (2.6 V, 10 uA) to 1.3022 V (2.9 V, 0.5 uA) | regulation with MODE = 10, typical, tree of 7ad1288 | met |
+| efficiency_32, 2.7 V, 5 uA | at least 55 % | 51.4 % | the same runs | missed, in `signoff/pending` |
+| ripple_32, 3.10 V, 10 uA | at most 40 mV | no figure, MODE = 10 keeps 2:1 above V_up | the same runs | open, in `signoff/pending` |
+| ratio_change_vout_min, _max | 1.24 to 1.36 V | 1.286 to 1.309 V | ratio_change, typical, tree of 15d5fcb | met |
 | ratio_change_down, _up | exactly 1 each | 1 and 1 | the same run | met |
 | ratio_change_vin_down | 2.85 to 2.95 V | 2.816 V | the same run | missed, in `signoff/pending` |
 | ratio_change_vin_up | 3.00 to 3.10 V | 3.048 V | the same run | met |
 | ratio_change_stress | at most 1.98 V | 1.951 V (core device within the first 4 ns, from the starting state) | the same run | met |
-| ratio_startup, ratio_startup_32 | at most 200 us; first discharge a phase 2 | 61.1 us; phase 2 | startup at 2.8 V, typical, schematic core, tree of commit 0f0e41b | met |
+| ratio_startup, ratio_startup_32 | at most 200 us; first discharge a phase 2 | 61.1 us; phase 2 | startup at 2.8 V, typical, schematic core, tree of 0f0e41b | met |
 | logic | no failure | 0 (RTL and netlist) | logic bench, no corner | met |
 | logic_cells (stretch) | at most 40 | 61 | logic bench | missed (stretch) |
 
 Of the planted faults, the comparator's reference input device with its body on its tail node moves VOUT to 1.428 V and fails function_typical (regulation, typical), 1 pF in place of 1 fF on the S1 driver inputs fails model_efficiency at 17.9 points (model bench, typical), and RATIO decoded from phase 2 alone gives 15,556 failures in the logic bench. The layout fault is caught by LVS in the core configuration of the `.ci/run` above.
 The open items, with their reasons, are listed in `signoff/pending`.
 
-The block testbenches of the auxiliary stage (`benches/blocks/aux_tb.sp` and `aux_32_tb.sp`, through `benches/blocks/blocks.toml`) met their rows at typical, slow_cold and fast_hot on the schematic: at most 1.80 V on any device of the stage in 2:1 at 3.6 V and in 3:2 at 3.1 and 2.6 V, AB within -0.16 to 1.38 V, and at most 0.31 pJ of drive energy per 3:2 step. These runs predate the clamp of G6C.
+The block testbenches of the auxiliary stage (`benches/blocks/aux_tb.sp` and `aux_32_tb.sp`, through `benches/blocks/blocks.toml`) met their rows at typical, slow_cold and fast_hot on the schematic, with at most 1.80 V on any device of the stage in 2:1 at 3.6 V and in 3:2 at 3.1 and 2.6 V, before the clamp of G6C and the move of S5's gate to B1.
+The sense block testbench gives V_dn 2.892 V and V_up 3.040 V at typical (0.31 pJ per decision), with every one of eight mismatch samples inside its window, on the sense before its decision latch and delayed strobe.
 
 ## CI time
 
