@@ -211,7 +211,7 @@ class SenseSample:
 
 
 def sense_samples(time, strobe, request, up, sense, vout):
-    """VIN sense decisions as the logic samples them, at each strobe's falling edge that carried a request."""
+    """VIN sense decisions as the logic samples them, at each falling edge of its clock that carried a request."""
     time, strobe, request, up, sense, vout = (np.asarray(wave, dtype=float)
                                               for wave in (time, strobe, request, up, sense, vout))
     if not all(np.all(np.isfinite(wave)) for wave in (strobe, request, up, sense, vout)):

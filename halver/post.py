@@ -122,7 +122,8 @@ def ratio_change(records, folder):
     settled = microseconds("SIGNOFF_SETTLE_US", 3.0)
 
     record = records[0]
-    names = ("v(vout)", "v(vin)", "v(xdut.hold)", "v(xdut.strobe)", "v(xdut.sreq)", "v(xdut.sup)",
+    # The logic reads SENSE at the end of the sense block's delayed strobe, which clocks it
+    names = ("v(vout)", "v(vin)", "v(xdut.hold)", "v(xdut.strobed)", "v(xdut.sreq)", "v(xdut.sup)",
              "v(xdut.sense)")
     vout, vin, hold, strobe_wave, request, up, sense = vectors(record, names)
     time = record.time

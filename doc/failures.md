@@ -247,3 +247,22 @@ The row ripple_32 asks for 3:2 at 3.10 V, but MODE = 10 runs 3:2 only below V_up
 ## 3:2 efficiency fell after the sense changes
 
 The first 3:2 run (2.9 V, 10 uA, typical, schematic core) gave 61.7 %. After the sense latch and delayed strobe, the second sense in each 3:2 cycle and the G6C clamp, the same point gave 52.1 % and efficiency_32 (2.7 V, 5 uA) 51.4 %. The cause is not found yet, and the row stays in `signoff/pending`.
+
+## Regulation records that stopped at their first point
+
+With the steady state moved to the end of a charged state, PH starts low, and the regulation and quiescent testbenches' first `stop when v(xdut.ph) < 0.65` held at once, so ngspice stopped at the first time point and the loop failed on a scalar time vector.
+Both testbenches now wait first for PH to rise.
+
+## Logic testbench reset and unknown checks
+
+The RTL never reset in the logic testbench, because READY declared with an initial 0 makes no falling edge for the asynchronous reset; the testbench now drives READY from X to 0.
+This Icarus evaluates `$isunknown` wrongly on a concatenation of nets, so the testbench tests outputs for X and Z with a reduction XOR.
+
+## Sense comparator, soft cascode gate and weak tail
+
+A cascode gate held by a logic inverter on the tap side against VOUT on the reference side gave 11 mV of systematic offset at the tap; both sides now have matched drivers.
+With a 0.42/4 tail limiter SENSE settled after the strobe fell; a 1/1 limiter decides in time (sense block testbench, typical).
+
+## Ratio-change measurement read SENSE at the regulation strobe
+
+After the logic moved to the sense block's delayed strobe, the ratio-change measurement still read SENSE at the end of STROBE, where the latch shows the previous decision, so it would have named one sense too early. It now reads SENSE at the end of the delayed strobe, as the logic does. The ratio-change figures in the README were measured before the latch, when both edges gave the same reading.
