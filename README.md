@@ -34,7 +34,7 @@ The Python model and its parameters are described in `doc/model.md`.
 
 | Port | Direction | Range | Notes |
 |---|---|---|---|
-| VIN | supply | 2.6 to 3.6 V | cell; may ramp from 0 in 50 us; 2:1 from 3.0 V up, 3:2 below V_dn |
+| VIN | supply | 2.6 to 3.6 V | cell; must rise from 0 V to its final value within 50 us; 2:1 from 3.0 V up, 3:2 below V_dn |
 | VOUT | output | 1.30 V, 0 to 10 uA | 1 nF external capacitor; supplies the low-voltage domain |
 | VREF | input | 1.30 V | from an always-on reference through 100 kOhm; 2 pF MIM filter inside |
 | CLK | input | 1 MHz, 0 to 1.3 V | 1 kOhm source, 5 ns edges, present from the start of the VIN ramp |

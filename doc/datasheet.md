@@ -31,7 +31,7 @@ The precharge block charges VOUT from VIN at power-up, asserts READY when VOUT f
 
 | Port | Direction | Range | Notes |
 |---|---|---|---|
-| VIN | supply | 3.0 to 3.6 V | from the cell, may ramp from 0 V in 50 us |
+| VIN | supply | 3.0 to 3.6 V | from the cell; must rise from 0 V to its final value within 50 us |
 | VOUT | output | 1.30 V, 0 to 10 uA | needs 1 nF to GND outside halver, and supplies halver's own low-voltage blocks |
 | VREF | input | 1.30 V | from an always-on reference through 100 kOhm, filtered inside by 2 pF of MIM |
 | CLK | input | 1 MHz, 0 to 1.3 V | 1 kOhm source, 5 ns edges, present from the start of the VIN ramp |
@@ -44,7 +44,7 @@ The precharge block charges VOUT from VIN at power-up, asserts READY when VOUT f
 | 01 | 2:1 only |
 | 10 | 3:2 whenever VIN is below V_up, 2:1 above it |
 
-The sense decides at the first strobe after READY, at each MODE change, once in every 3:2 cycle before its discharge step, and in 2:1 at every 16th phase change. A power-up below V_dn therefore starts in 3:2.
+The sense decides at the first strobe after READY, at each MODE change, once in every 3:2 cycle before its discharge step, and in 2:1 at every 16th phase change. A power-up below V_dn starts in 3:2 at the typical corner. At slow_cold the first sense after READY has been seen to choose 2:1 with VIN below V_dn.
 MODE is sampled at the end of a strobe without a synchroniser, so drive it from logic that changes it away from the CLK edges.
 
 The CLK and VREF pins load the system's clock and reference, so part of halver's work is paid there.
@@ -71,8 +71,10 @@ halver is specified for the conditions below, and its testbenches apply them. Th
 | Temperature | 0 to 70 C |
 | Load on VOUT | 0 to 10 uA |
 | Output capacitor | 1 nF |
-| VIN ramp at power-up | 0 to 3.6 V in 50 us, with CLK running |
+| VIN ramp at power-up | must rise from 0 V to its final value within 50 us, with CLK running |
 | Process corners | typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C, resistors and capacitors high), fast_hot (ff, 3.6 V, 70 C, resistors and capacitors low) |
+
+A slower VIN ramp can leave VOUT below its window at slow_cold, because READY then comes while VIN is too low for 2:1, and the converter cannot lift VOUT from there.
 
 ## Electrical characteristics
 
@@ -111,7 +113,7 @@ Note that the ripple row of the specification is judged on the three runs withou
 Every regulation figure is measured over whole cycles between two phase-B-to-A transitions, and efficiency is corrected for the change of energy in the output capacitor. Each run of the sign-off measured exactly one cycle, so every figure is that of a single cycle.
 
 The core's own configuration repeats the efficiency row on the extracted core in that run and reads the same three figures (66.3, 69.4 and 69.9 %).
-The quiescent current also meets the stretch row of at most 200 nA.
+The quiescent current misses the stretch row of at most 200 nA once the logic's own supply current is added.
 The stretch row on stack on-resistance (at least 15 % below a statically biased stack, typical, schematic) is missed at 1.9 % in the stack_ron testbench of the same run, because each cascode gate returns to its tap within a few microseconds of a phase change.
 
 Start-up was also run outside CI with six mismatch samples at each corner (`make startup-mismatch`, schematic netlist). The worst of those 18 runs reached the window at 68.6 us (slow_cold, sample 2).
