@@ -43,45 +43,67 @@ The Python model and its parameters are described in `doc/model.md`.
 
 ## Results
 
-The last whole run of `.ci/run` that finished is that of commit 0634a8e, before the 3:2 ratio, and its figures no longer describe the present design.
-For the present design, `.ci/run` of commit 7ad1288 was started in a fresh clone. Its core configuration ended with SIGNOFF PASS, and its halver configuration finished the regulation runs of the typical and slow_cold corners before it was stopped to free the machine, because every run now costs about 2.3 times as much as before (see CI time). The other rows come from the single runs named in each row.
-After that run, S5's AT-side gate moved from B5 to B1 (commit 0b65684), which only the last stress run below contains.
-In every halver run the core (power stage and gate drive) is simulated from its extracted layout and the other blocks from their schematics, with their estimated wire loads, unless the row says "schematic core". signoff labels such a mixed netlist "schematic".
+Every figure in the table below comes from one run of `.ci/run` in a fresh clone of commit b2448b8, which ended with SIGNOFF PASS for the core configuration and SIGNOFF OPEN for the halver configuration (every item that failed is in `signoff/pending`), in 2586 s on 8 cores.
+In every halver run the core (power stage and gate drive) is simulated from its extracted layout and the other blocks from their schematics, with their estimated wire loads, unless the row says otherwise. signoff labels such a mixed netlist "schematic".
+The logic runs through d_cosim, which draws no supply current, so no figure below holds the logic's own current.
 
-| Row | Limit | Figure | Bench, corner, netlist | Status |
+| Row | Limit | Figure | Bench, corner | Status |
 |---|---|---|---|---|
-| efficiency (row 2), core configuration | at least 55 % | 63.1 % (fast_hot) to 68.0 % | regulation in `signoff/core.toml`, three corners, `.ci/run` of 7ad1288 | met, SIGNOFF PASS |
-| vout_mean (row 1), 48 mismatch runs | 1.24 to 1.36 V | 1.2912 to 1.3143 V | regulation, typical and slow_cold, `.ci/run` of 7ad1288 | met; fast_hot not finished |
-| one_change_per_decision, suspect_decisions, ratio_hold | 1; none; none | 1, 0 and 0 in all 48 runs | the same runs | met; fast_hot not finished |
-| ripple (row 6), 10 uA, 3.6 V | at most 40 mV | 23.5 mV (slow_cold) | the same runs | met at typical and slow_cold |
-| efficiency (row 2) in the halver configuration | at least 55 % | 63.1 % (fast_hot), 66.5 % (typical), 68.0 % (slow_cold) | regulation, `.ci/run` of 7ad1288 | met |
-| iq (row 3) and iq_stretch | at most 400 nA, stretch 200 nA | 144.5 nA, before the sense's delayed strobe, which adds about 83 nA on VOUT | quiescent, typical, tree of commit 15d5fcb | met there; not run since |
-| stress (row 4), light-load start-up | at most 1.98 V | 1.937 V (fast_hot, S5 AT-side device, tree of 7ad1288); 1.812 V (slow_cold, tree of 0f0e41b) | stress, extracted core | met; not run with B1 |
-| stress_preset | at most 1.98 V | 1.855 V (slow_cold, tree of 0b65684); 1.803 V (fast_hot, tree of 0f0e41b) | stress, extracted core | met |
-| stress_full | at most 1.98 V | 1.817 V (slow_cold); 1.803 V (fast_hot) | stress, extracted core, tree of 0f0e41b | met; not run with the clamp |
-| model_efficiency | at most 3 points | 0.63 points (model 69.19 %, transistors 68.56 %) | model bench, typical, tree of d31d761 | met there; the transistors give 66.5 % at the same point in the run of 7ad1288, about 2.7 points from the model |
-| function_32 | 1.24 to 1.36 V | 1.2956 V (2.6 V, 10 uA) to 1.3022 V (2.9 V, 0.5 uA) | regulation with MODE = 10, typical, tree of 7ad1288 | met |
-| efficiency_32, 2.7 V, 5 uA | at least 55 % | 51.4 % | the same runs | missed, in `signoff/pending` |
-| ripple_32, 3.10 V, 10 uA | at most 40 mV | no figure, MODE = 10 keeps 2:1 above V_up | the same runs | open, in `signoff/pending` |
-| ratio_change_vout_min, _max | 1.24 to 1.36 V | 1.286 to 1.309 V | ratio_change, typical, tree of 15d5fcb | met |
+| efficiency (row 2), core configuration | at least 55 % | 63.1 % (fast_hot), 66.5 % (typical), 68.0 % (slow_cold) | regulation in `signoff/core.toml`, three corners | met, SIGNOFF PASS with DRC and LVS |
+| function_typical, function (row 1 at 3.3 V, 5 uA) | 1.24 to 1.36 V | 1.3027 V (typical); 1.3023 to 1.3030 V over the three corners | regulation | met |
+| vout_mean (row 1), 72 runs with mismatch | 1.24 to 1.36 V | 1.2895 V (fast_hot, 3.0 V, 10 uA, sample 3) to 1.3142 V (slow_cold, 3.6 V, 0.5 uA, sample 4) | regulation, three corners, 3.0 and 3.6 V, 0.5 and 10 uA, six samples | met |
+| one_change_per_decision, suspect_decisions, ratio_hold | 1; none; none | 1, 0 and 0 in every regulation run | regulation, three corners | met |
+| ripple (row 6), 10 uA, 3.6 V | at most 40 mV | 19.6 mV (typical), 19.8 mV (fast_hot), 23.0 mV (slow_cold) | regulation | met |
+| efficiency (row 2), halver configuration | at least 55 % | 63.1 % (fast_hot), 66.5 % (typical), 68.0 % (slow_cold) | regulation | met |
+| iq (row 3) | at most 400 nA | 195.0 nA | quiescent, typical | met |
+| iq_stretch | at most 200 nA (stretch) | 195.0 nA in the run; the logic's idle strobes add about 34 nA from VOUT by the Liberty estimate below | quiescent, typical | met by the run, missed once the logic's own current is added (stretch) |
+| stress (row 4), light-load start-up | at most 1.98 V | 1.814 V (slow_cold), 1.790 V (fast_hot) | stress | met |
+| stress_preset | at most 1.98 V | 1.855 V (slow_cold), 1.756 V (fast_hot) | stress | met |
+| stress_full | at most 1.98 V | 1.872 V (slow_cold), 1.879 V (fast_hot) | stress | met |
+| startup (row 5), 50 us ramp to 3.6 V, 10 uA | at most 200 us | 46.0 us (fast_hot), 49.6 us (typical), 62.6 us (slow_cold) | startup | met |
+| model_efficiency | at most 3 points | 2.66 points (model 69.19 %, transistors 66.53 %) | model bench, typical | met |
+| stack_ron (stretch) | at least 15 % | 1.99 % | stack_ron, typical, schematic of the stacks | missed (stretch), in `signoff/pending` |
+| function_32 | 1.24 to 1.36 V | 1.2956 V (2.6 V, 10 uA) to 1.3022 V (2.9 V, 0.5 uA) | regulation with MODE = 10, typical | met |
+| one_change_per_decision_32 | 1 | 1 in all four runs | the same runs | met |
+| efficiency_32, 2.7 V, 5 uA | at least 55 % | 51.4 % | regulation with MODE = 10, typical | missed, in `signoff/pending` |
+| ripple_32, 3.10 V, 10 uA | at most 40 mV | no figure: MODE = 10 keeps 2:1 above V_up, so the testbench finds no 3:2 cycle | regulation with MODE = 10, typical | open, in `signoff/pending` |
+| ratio_change_vout_min, _max | 1.24 to 1.36 V | 1.286 to 1.309 V | ratio_change, typical | met |
 | ratio_change_down, _up | exactly 1 each | 1 and 1 | the same run | met |
 | ratio_change_vin_down | 2.85 to 2.95 V | 2.816 V | the same run | missed, in `signoff/pending` |
-| ratio_change_vin_up | 3.00 to 3.10 V | 3.048 V | the same run | met |
-| ratio_change_stress | at most 1.98 V | 1.951 V (core device within the first 4 ns, from the starting state) | the same run | met |
-| ratio_startup, ratio_startup_32 | at most 200 us; first discharge a phase 2 | 61.1 us; phase 2 | startup at 2.8 V, typical, schematic core, tree of 0f0e41b | met |
-| logic | no failure | 0 (RTL and netlist) | logic bench, no corner | met |
-| logic_cells (stretch) | at most 40 | 61 | logic bench | missed (stretch) |
+| ratio_change_vin_up | 3.00 to 3.10 V | 3.063 V | the same run | met |
+| ratio_change_stress | at most 1.98 V | 1.952 V | the same run | met |
+| ratio_startup, ratio_startup_32 | at most 200 us; first discharge a phase 2 | 65.7 us; phase 2 | startup, ramp to 2.8 V, typical | met |
+| logic | no failure | 0 (RTL and netlist, reset test included) | logic bench, no corner | met |
+| logic_cells (stretch) | at most 40 | 61 | logic bench | missed (stretch), in `signoff/pending` |
+| flow_violations, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | none; at least 0 ns | not measured: the OpenROAD flow of ratio_select is not built | none | open, in `signoff/pending` |
 
-Of the planted faults, the comparator's reference input device with its body on its tail node moves VOUT to 1.428 V and fails function_typical (regulation, typical), 1 pF in place of 1 fF on the S1 driver inputs fails model_efficiency at 17.9 points (model bench, typical), and RATIO decoded from phase 2 alone gives 15,556 failures in the logic bench. The layout fault is caught by LVS in the core configuration of the `.ci/run` above.
+Of the planted faults in the same run, the comparator's reference input device with its body on its tail node moves VOUT to 1.428 V and fails function_typical (regulation, typical), 1 pF in place of 1 fF on the S1 driver inputs fails model_efficiency at 17.9 points (model bench, typical), and RATIO decoded from phase 2 alone gives 68,244 failures in the logic bench. The layout fault is caught by LVS in the core configuration.
 The open items, with their reasons, are listed in `signoff/pending`.
 
-The block testbenches of the auxiliary stage (`benches/blocks/aux_tb.sp` and `aux_32_tb.sp`, through `benches/blocks/blocks.toml`) met their rows at typical, slow_cold and fast_hot on the schematic, with at most 1.80 V on any device of the stage in 2:1 at 3.6 V and in 3:2 at 3.1 and 2.6 V, before the clamp of G6C and the move of S5's gate to B1.
-The sense block testbench gives V_dn 2.892 V and V_up 3.040 V at typical (0.31 pJ per decision), with every one of eight mismatch samples inside its window, on the sense before its decision latch and delayed strobe.
+The block testbenches of the auxiliary stage (`benches/blocks/aux_tb.sp` and `aux_32_tb.sp`, through `benches/blocks/blocks.toml`) met their rows at typical, slow_cold and fast_hot on the schematic, with at most 1.80 V on any device of the stage in 2:1 at 3.6 V and in 3:2 at 3.1 and 2.6 V, before the clamp of G6C and the move of S5's gate to B1. They were not run again on the present design.
+The sense block testbench gives V_dn 2.892 V and V_up 3.040 V at typical (0.31 pJ per decision), with every one of eight mismatch samples inside its window, on the sense before its decision latch and delayed strobe. It was not run again on the present design.
 
 ## CI time
 
-The 3:2 ratio puts CI far over its aim of 30 minutes on 8 cores and 200 CPU-minutes of simulation, and this is listed in `signoff/pending`.
-The last finished run, of commit 0634a8e before the 3:2 ratio, took 24.1 minutes and 149.4 CPU minutes. The table adds up the CPU time that ngspice reports for each transient (`rusage time`, read by `scripts/sim_minutes.py`), and the logic bench reports its Icarus runs in the same way.
+The 3:2 ratio puts CI over its aim of 30 minutes on 8 cores and 200 CPU-minutes of simulation, and this is listed in `signoff/pending`.
+The run of commit b2448b8 under Results took 43.1 minutes (2586 s) on 8 cores and 253.9 CPU minutes of simulation; the last finished run before the 3:2 ratio, of commit 0634a8e, took 24.1 minutes and 149.4 CPU minutes.
+The table gives the run of commit b2448b8. It adds up the CPU time that ngspice reports for each transient (`rusage time`, read by `scripts/sim_minutes.py`), and the logic bench reports its Icarus runs in the same way.
+
+| Configuration and bench | Runs | Simulation CPU minutes |
+|---|---|---|
+| core/regulation | 3 | 2.3 |
+| halver/regulation | 84 | 157.7 |
+| halver/startup | 4 | 33.4 |
+| halver/stress | 6 | 29.9 |
+| halver/ratio_change | 1 | 14.4 |
+| halver/quiescent | 1 | 11.9 |
+| halver/model | 1 | 0.9 |
+| halver/stack_ron | 1 | 0.2 |
+| halver/logic | 1 | 0.0 |
+| halver faults (regulation, model, logic) | 3 | 2.9 |
+| all | 105 | 253.9 |
+
+In that run a regulation run at 3.3 V and 5 uA took 47 to 57 CPU seconds, the light-load regulation runs at 3.6 V up to 360 s, and the longest single runs were ratio_change (866 s), the quiescent run (716 s for a 175 us record, 4.1 s per simulated microsecond) and the startup run to 2.8 V (688 s).
 Every locked run now carries the auxiliary stage, the VIN sense, the selection gates of the non-overlap block and the logic with its bridges, and each of these is evaluated at every time step. One 8.2 us regulation record (typical, 3.3 V, 5 uA, schematic core, four runs side by side) took:
 
 | Netlist | CPU seconds | with `bypass=1` |
@@ -92,7 +114,6 @@ Every locked run now carries the auxiliary stage, the VIN sense, the selection g
 
 `bypass=1` skips the devices whose terminals have not moved, which the selection gates and the logic's inverters do most of the time. Without `xtrtol=7` the same run with the logic took 86 to 91 s.
 
-With the auxiliary stage and the sense added, a regulation run of the CI at 3.3 V and 5 uA took 156 to 177 s (extracted core), against about 77 s on average before, and a light-load run at 3.0 V took 400 to 550 s.
 signoff starts the runs in the order of the locked rows, so the quiescent, stress, startup and 3:2 runs begin after the regulation runs of rows 1 and 2.
 The levers that cut CI time before the 3:2 ratio are listed below. Each was measured alone on one testbench at one corner, the first group on the schematic core and the second on the extracted core.
 
@@ -189,7 +210,7 @@ The non-overlap block turns PH into two windows, one for each PH level, each wit
 The logic is clocked at the end of each strobe through a latch-based clock gate. It senses VIN at the first strobe after READY, at each MODE change, once in every 3:2 cycle before phase 2, and in 2:1 at every 16th phase change.
 The sense compares a tap of its own divider with VREF, at 1.30/2.90 of VIN while 2:1 is wanted and 1.30/3.05 while 3:2 is wanted, so the ratio has 150 mV of hysteresis.
 
-ratio_select synthesises to 60 cells of sky130_fd_sc_hd (stretch budget 40). In the converter's testbenches its netlist runs through d_cosim in Icarus, and each output reaches the analog blocks through one inverter supplied from VOUT.
+ratio_select synthesises to 61 cells of sky130_fd_sc_hd (stretch budget 40; logic_cells in the run under Results). In the converter's testbenches its netlist runs through d_cosim in Icarus, and each output reaches the analog blocks through one inverter supplied from VOUT.
 The logic draws no current in the simulation, so its supply current is an estimate from the Liberty tables (`python3 -m halver.liberty_estimate`):
 
 | Estimate from Liberty | Figure | Liberty corner |

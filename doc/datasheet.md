@@ -78,8 +78,8 @@ A slower VIN ramp can leave VOUT below its window at slow_cold, because READY th
 
 ## Electrical characteristics
 
-Every figure below comes from one sign-off run, `.ci/run` in a fresh clone of commit 0634a8e, which took 24.1 minutes on 8 cores and is recorded under Results in the aboard-halver overview.
-That commit is the 2:1 design before the auxiliary stage, the VIN sense and the logic were added. With them the same rows move by up to a few points of efficiency (63.1 % to 68.0 % in the core configuration of commit 7ad1288) and the quiescent current rises to about 145 nA. The README's results table gives the runs of the present design, whose whole sign-off run had not finished when this was written.
+Every figure below comes from one sign-off run, `.ci/run` in a fresh clone of commit 0634a8e, which took 24.1 minutes on 8 cores (the aboard-halver overview, section CI time).
+That commit is the 2:1 design before the auxiliary stage, the VIN sense and the logic were added, and the table's quiescent current of 110.2 nA is that design's. With them the same rows move by up to a few points of efficiency (63.1 % to 68.0 %), and the quiescent testbench gives 195.0 nA at typical, a figure that leaves out the logic's own supply current, because d_cosim draws none. Both come from the whole sign-off run of the present design, `.ci/run` in a fresh clone of commit b2448b8 (extracted core), whose figures the aboard-halver overview gives under Results.
 In every run the core (power stage and gate drive) was simulated from its extracted layout and every other block from its schematic with estimated wire loads. The table calls this netlist "extracted core".
 The mismatch points ran six fixed-seed samples at each of the three corners. Min and max are taken over every corner and sample at the stated point. Typical is the typical corner without mismatch where that run exists, and otherwise the mean of its six samples (marked "mean").
 
