@@ -183,7 +183,7 @@ A review of the landed 2:1 design gave two more (25 and 26).
      - The figure came from the core schematic that still carried an estimated 15 fF from the S1 mid node to ground, which holds that node down while the drain junction of the open rail-side device cannot lift it within the ramp. The stress testbench at that crossing, run once outside CI, stays at or below 1.837 V on the schematic and 1.817 V on the extracted core, so the margin is at least 100 mV and no change was made.
      - stress testbench at slow_cold_high, schematic and extracted core (``doc/crossings.md``)
    * - 27
-     - The datasheet gave an earlier quiescent current, promised a 3:2 power-up below V_dn at every corner, and allowed slower VIN ramps.
+     - The datasheet gave an old quiescent current, a 3:2 power-up below V_dn at every corner, and allowed slower VIN ramps.
      - serious
-     - The datasheet now states each as run, with the 50 us ramp as a requirement.
-     - quiescent and startup rows
+     - The datasheet states each as run; the ramp becomes a requirement.
+     - quiescent and ratio_startup rows; slower ramps not run

@@ -47,7 +47,7 @@ Every figure in the table below comes from one run of `.ci/run` in a fresh clone
 In every halver run the core (power stage and gate drive) is simulated from its extracted layout and the other blocks from their schematics, with their estimated wire loads, unless the row says otherwise. signoff labels such a mixed netlist "schematic".
 The logic runs through d_cosim, which draws no supply current, so no figure below holds the logic's own current.
 
-| Row | Limit | Figure | Bench, corner | Status |
+| Row | Limit | Figure | Bench, corner (netlist: extracted core unless named) | Status |
 |---|---|---|---|---|
 | efficiency (row 2), core configuration | at least 55 % | 63.1 % (fast_hot), 66.5 % (typical), 68.0 % (slow_cold) | regulation in `signoff/core.toml`, three corners | met, SIGNOFF PASS with DRC and LVS |
 | function_typical, function (row 1 at 3.3 V, 5 uA) | 1.24 to 1.36 V | 1.3027 V (typical); 1.3023 to 1.3030 V over the three corners | regulation | met |
@@ -73,7 +73,7 @@ The logic runs through d_cosim, which draws no supply current, so no figure belo
 | ratio_change_vin_up | 3.00 to 3.10 V | 3.063 V | the same run | met |
 | ratio_change_stress | at most 1.98 V | 1.952 V | the same run | met |
 | ratio_startup, ratio_startup_32 | at most 200 us; first discharge a phase 2 | 65.7 us; phase 2 | startup, ramp to 2.8 V, typical | met |
-| logic | no failure | 0 (RTL and netlist, reset test included) | logic bench, no corner | met |
+| logic | no failure | 0 (RTL and netlist, reset test included) | logic bench, no corner, RTL and synthesised netlist | met |
 | logic_cells (stretch) | at most 40 | 61 | logic bench | missed (stretch), in `signoff/pending` |
 | flow_violations, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | none; at least 0 ns | not measured: the OpenROAD flow of ratio_select is not built | none | open, in `signoff/pending` |
 

@@ -44,7 +44,7 @@ The precharge block charges VOUT from VIN at power-up, asserts READY when VOUT f
 | 01 | 2:1 only |
 | 10 | 3:2 whenever VIN is below V_up, 2:1 above it |
 
-The sense decides at the first strobe after READY, at each MODE change, once in every 3:2 cycle before its discharge step, and in 2:1 at every 16th phase change. A power-up below V_dn starts in 3:2 at the typical corner. At slow_cold the first sense after READY has been seen to choose 2:1 with VIN below V_dn.
+The sense decides at the first strobe after READY, at each MODE change, once in every 3:2 cycle before its discharge step, and in 2:1 at every 16th phase change. A power-up below V_dn starts in 3:2 at the typical corner (ratio_startup_32, startup to 2.8 V, typical, extracted core). At slow_cold the first sense after READY has been seen to choose 2:1 with VIN below V_dn, in a run outside the sign-off, whose 3:2 rows run at typical only.
 MODE is sampled at the end of a strobe without a synchroniser, so drive it from logic that changes it away from the CLK edges.
 
 The CLK and VREF pins load the system's clock and reference, so part of halver's work is paid there.
@@ -74,7 +74,7 @@ halver is specified for the conditions below, and its testbenches apply them. Th
 | VIN ramp at power-up | must rise from 0 V to its final value within 50 us, with CLK running |
 | Process corners | typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C, resistors and capacitors high), fast_hot (ff, 3.6 V, 70 C, resistors and capacitors low) |
 
-A slower VIN ramp can leave VOUT below its window at slow_cold, because READY then comes while VIN is too low for 2:1, and the converter cannot lift VOUT from there.
+A slower VIN ramp can leave VOUT below its window at slow_cold, because READY then comes while VIN is too low for 2:1, and the converter cannot lift VOUT from there. This was seen in a run outside the sign-off; no testbench of halver runs a slower ramp.
 
 ## Electrical characteristics
 
